@@ -1,0 +1,48 @@
+#!/usr/bin/env tclsh
+# Compliance bench figures
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+proc fail {message} {
+    puts stderr "measure_compliance: $message"
+    exit 1
+}
+
+# Mean current over the 2 us before a drive falls, after a given instant
+proc end_current {times current drive after} {
+    set level [expr {[waveform::maximum $drive] / 2}]
+    set rise [waveform::crossing $times $drive $level rise $after]
+    set fall [waveform::crossing $times $drive $level fall $rise]
+    set mean [expr {[waveform::integral $times $current [expr {$fall - 2e-6}] $fall] / 2e-6}]
+    return [list $fall [expr {abs($mean)}]]
+}
+
+if {[catch {waveform::inputs $argv {compliance.dat}} paths]} {
+    fail $paths
+}
+lassign $paths path
+
+if {[catch {
+    set table [waveform::read $path]
+    set times  [waveform::column $table time]
+    set low    [waveform::column $table i_low]
+    set high   [waveform::column $table i_high]
+    set sink   [waveform::column $table sink]
+    set source [waveform::column $table source]
+
+    # First cycle into 1 kOhm, second into 5 kOhm
+    lassign [end_current $times $low $sink -1] sink_end sink_low
+    lassign [end_current $times $low $source $sink_end] source_end source_low
+    lassign [end_current $times $high $sink $source_end] sink_end sink_high
+    lassign [end_current $times $high $source $sink_end] source_end source_high
+
+    set sink_change [expr {100 * abs($sink_high - $sink_low) / $sink_low}]
+    set source_change [expr {100 * abs($source_high - $source_low) / $source_low}]
+    puts [format "sink_low_ua = %.3f" [expr {1e6 * $sink_low}]]
+    puts [format "sink_high_ua = %.3f" [expr {1e6 * $sink_high}]]
+    puts [format "source_low_ua = %.3f" [expr {1e6 * $source_low}]]
+    puts [format "source_high_ua = %.3f" [expr {1e6 * $source_high}]]
+    puts [format "compliance_pct = %.4f" [expr {max($sink_change, $source_change)}]]
+} message]} {
+    fail $message
+}
