@@ -1,0 +1,165 @@
+* Sink trim step mismatch samples
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/dac_array.spice
+.include $ROOT/spice/hv_cascode_n.spice
+.include $ROOT/spice/pmirror.spice
+.include $ROOT/spice/hv_cascode_p.spice
+.include $ROOT/spice/sink_mirror.spice
+
+* Mismatch on
+.param MC_MM_SWITCH=1
+
+* Supplies and rails from one source
+vsupply vsrc 0 {vdd}
+rvh vsrc vh 1
+cvh vh 0 100n
+esrc_r2 vsrc_r2 0 vsrc 0 0.6666667
+rvr2 vsrc_r2 vr2 10
+cvr2 vr2 0 100n
+esrc_r1 vsrc_r1 0 vsrc 0 0.3333333
+rvr1 vsrc_r1 vr1 10
+cvr1 vr1 0 100n
+vlog vlsrc 0 {vlogic}
+rvdd vlsrc vdd 1
+vgnd vss 0 0
+
+* Reference current
+iiref 0 iref 4u
+riref iref 0 100meg
+ciref iref 0 5p
+
+* Enable pair at vr1 level
+een en_s 0 vr1 0 1
+eenb enb_s 0 vr1 0 0
+ren en_s en 1k
+renb enb_s enb 1k
+
+* Code 31
+bd0 d0s 0 v={vlogic}
+bd1 d1s 0 v={vlogic}
+bd2 d2s 0 v={vlogic}
+bd3 d3s 0 v={vlogic}
+bd4 d4s 0 v={vlogic}
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+
+* Trim code decoded from one swept source, half step from its own source
+vtrim trim 0 32
+vhalf trh 0 1
+btr0 tr0 0 v=floor(v(trim)+0.5) - 2*floor((v(trim)+0.5)/2)
+btr1 tr1 0 v=floor((v(trim)+0.5)/2) - 2*floor((v(trim)+0.5)/4)
+btr2 tr2 0 v=floor((v(trim)+0.5)/4) - 2*floor((v(trim)+0.5)/8)
+btr3 tr3 0 v=floor((v(trim)+0.5)/8) - 2*floor((v(trim)+0.5)/16)
+btr4 tr4 0 v=floor((v(trim)+0.5)/16) - 2*floor((v(trim)+0.5)/32)
+btr5 tr5 0 v=floor((v(trim)+0.5)/32)
+bt5 t5s 0 v=v(vr1)*v(tr5)
+bt5b t5bs 0 v=v(vr1)*(1-v(tr5))
+bt4 t4s 0 v=v(vr1)*v(tr4)
+bt4b t4bs 0 v=v(vr1)*(1-v(tr4))
+bt3 t3s 0 v=v(vr1)*v(tr3)
+bt3b t3bs 0 v=v(vr1)*(1-v(tr3))
+bt2 t2s 0 v=v(vr1)*v(tr2)
+bt2b t2bs 0 v=v(vr1)*(1-v(tr2))
+bt1 t1s 0 v=v(vr1)*v(tr1)
+bt1b t1bs 0 v=v(vr1)*(1-v(tr1))
+bt0 t0s 0 v=v(vr1)*v(tr0)
+bt0b t0bs 0 v=v(vr1)*(1-v(tr0))
+bth ths 0 v=v(vr1)*v(trh)
+bthb thbs 0 v=v(vr1)*(1-v(trh))
+rt5 t5s t5 1k
+rt5b t5bs t5b 1k
+rt4 t4s t4 1k
+rt4b t4bs t4b 1k
+rt3 t3s t3 1k
+rt3b t3bs t3b 1k
+rt2 t2s t2 1k
+rt2b t2bs t2b 1k
+rt1 t1s t1 1k
+rt1b t1bs t1b 1k
+rt0 t0s t0 1k
+rt0b t0bs t0b 1k
+rth ths th 1k
+rthb thbs thb 1k
+
+* Outputs held by bench sources
+vpsrc psrc 0 {vdd-2.3}
+vx x 0 2.0
+vibcmp ibcmp 0 1.5
+
+* Current path
+xbias iref en enb vbn vbc ibcg ibcmp vr1 vdd vss vbcn bias
+xdac sum d0 d1 d2 d3 d4 vbn vbc vdd vss dac_array
+xup sum pm ibcg vr1 vr2 vdd vss hv_cascode_n
+xpmirror pm psrc pcopy vh vr2 pmirror
+xdown pcopy nm vr1 vr2 hv_cascode_p
+xsink nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sink_mirror
+
+.control
+set num_threads=1
+let nsamples = 10
+let errmax = 0*vector(6)
+let dnlmax = 0*vector(2)
+let seed = 1
+while seed <= nsamples
+  setseed $&seed
+  reset
+  dc vtrim 0 63 1
+  let isink = -i(vx)
+  let imid = isink[32]
+  let e0 = 100*(isink[1] - isink[0])/imid - 0.25
+  let e1 = 100*(isink[2] - isink[0])/imid - 0.5
+  let e2 = 100*(isink[4] - isink[0])/imid - 1
+  let e3 = 100*(isink[8] - isink[0])/imid - 2
+  let e4 = 100*(isink[16] - isink[0])/imid - 4
+  let e5 = 100*(isink[32] - isink[0])/imid - 8
+  let lsb = (isink[63] - isink[0])/63
+  let dnl = vector(63)
+  let j = 0
+  while j < 63
+    let dnl[j] = (isink[j+1] - isink[j])/lsb - 1
+    let j = j + 1
+  end
+  let d = maximum(abs(dnl))
+  if abs(e0) > errmax[0]
+    let errmax[0] = abs(e0)
+  end
+  if abs(e1) > errmax[1]
+    let errmax[1] = abs(e1)
+  end
+  if abs(e2) > errmax[2]
+    let errmax[2] = abs(e2)
+  end
+  if abs(e3) > errmax[3]
+    let errmax[3] = abs(e3)
+  end
+  if abs(e4) > errmax[4]
+    let errmax[4] = abs(e4)
+  end
+  if abs(e5) > errmax[5]
+    let errmax[5] = abs(e5)
+  end
+  if d > dnlmax[0]
+    let dnlmax[0] = d
+  end
+  echo "sample $&seed: t0..t5 step errors in % of output = $&e0 $&e1 $&e2 $&e3 $&e4 $&e5, trim_dnl_lsb = $&d"
+  let seed = seed + 1
+end
+let err_t0_max_pct = errmax[0]
+let err_t1_max_pct = errmax[1]
+let err_t2_max_pct = errmax[2]
+let err_t3_max_pct = errmax[3]
+let err_t4_max_pct = errmax[4]
+let err_t5_max_pct = errmax[5]
+let trim_dnl_max_lsb = dnlmax[0]
+echo "err_t0_max_pct = $&err_t0_max_pct"
+echo "err_t1_max_pct = $&err_t1_max_pct"
+echo "err_t2_max_pct = $&err_t2_max_pct"
+echo "err_t3_max_pct = $&err_t3_max_pct"
+echo "err_t4_max_pct = $&err_t4_max_pct"
+echo "err_t5_max_pct = $&err_t5_max_pct"
+echo "trim_dnl_max_lsb = $&trim_dnl_max_lsb"
+.endc
+.end
