@@ -1,0 +1,55 @@
+# Stimulator channel
+
+CONFIG  ?= signoff/stimulator.toml
+BENCH   ?= stim
+CORNER  ?= typ
+SAMPLES ?= 0
+DECK    ?= benches/blocks/smoke.spice
+
+RTL    := rtl/reset_sync.sv rtl/cal_fsm.sv rtl/phase_seq.sv rtl/stim_ctrl.sv
+COSIM  := build/cosim/stim_cosim.vvp
+PROBES := build/stress/probes.spice
+CELLS  := $(filter-out spice/channel.spice spice/logic.spice,$(wildcard spice/*.spice))
+
+.PHONY: all build sim signoff block test check pending plots clean
+
+all: build
+
+# Logic compiled for the ngspice co-simulation, and the stress probes
+build: $(COSIM) $(PROBES)
+
+$(COSIM): $(RTL) benches/cosim/stim_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(PROBES): scripts/stress_probes.tcl spice/channel.spice spice/logic.spice $(CELLS)
+	@mkdir -p $(dir $@)
+	tclsh scripts/stress_probes.tcl $@ channel xchannel spice/channel.spice spice/logic.spice $(CELLS)
+
+# One bench at one corner, nominal matching unless SAMPLES is set
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# A block testbench outside the sign-off
+block:
+	tclsh scripts/blockbench.tcl $(DECK) $(CORNER)
+
+# The project's own tests
+test: build
+	tclsh tests/run.tcl
+
+# Everything CI runs: own tests, then every configuration whole
+check: test
+	tclsh scripts/signoff_all.tcl
+
+# The README's plot, from the stim bench at typ (needs gnuplot)
+STIM_DATA := build/signoff/stimulator.sim.stim/spec/stim/typ/stim.dat
+plots:
+	$(MAKE) sim BENCH=stim CORNER=typ SAMPLES=0
+	gnuplot -e "data='$(STIM_DATA)'; out='doc/plots/stim_typ.png'; label='stim bench, typ, schematic'" scripts/plot_stim.gp
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
