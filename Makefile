@@ -11,7 +11,7 @@ COSIM  := build/cosim/stim_cosim.vvp
 PROBES := build/stress/probes.spice
 CELLS  := $(filter-out spice/channel.spice spice/logic.spice,$(wildcard spice/*.spice))
 
-.PHONY: all build sim signoff block test check pending plots clean
+.PHONY: all build sim block test check pending plots clean
 
 all: build
 

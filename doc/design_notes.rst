@@ -2,9 +2,19 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built: what was seen, its
-cause, and the fix that is now in the design. Figures name the block testbench
-(benches/blocks/) or sign-off bench and the corner that showed them, all on the
-schematic.
+cause, and the fix that is now in the design. Every figure is from the
+schematic (nothing is drawn or extracted yet), on the design of its time: a
+figure before a fix shows the failure, one after it the state after that fix.
+The runs were made on 2026-12-20 and 2026-12-21, in three ways, and each figure
+names its testbench or bench and its corner:
+
+- a block testbench NAME_tb, run by ``make block DECK=benches/blocks/NAME_tb.spice
+  CORNER=...`` (scripts/blockbench.tcl);
+- a channel bench (stim, stress, compliance, inl), run by ``signoff sim
+  signoff/stimulator.toml BENCH --corner ... --samples 0``;
+- a folder run: a copy of such a sign-off run folder, run by ``ngspice -b
+  run.sp`` with measurements added (maxima in time windows, crossing times),
+  to locate a peak or try a size; these copies are not kept.
 
 Current path
 ------------
@@ -20,12 +30,12 @@ Kit well diode breaks the operating point
    or the area is folded into an equivalent perimeter (level shifters).
 
 Operating points of the chain fell back to a transient
-   Seen: nonsense at code 0 in the code sweep. Cause: the path is a series of
+   Seen: nonsense at code 0 in the code sweep (sink_mirror_codes_tb). Cause: the path is a series of
    high-impedance nodes that carry no current at code 0. Fix: the block decks
    sweep the code downwards from 31, so that each point starts from the last.
 
 DAC units 2.2 % below iref
-   Cause: the reference diode had 1.02 V across it and the units 0.38 V. Fix: a
+   Seen in dac_array_inl_tb (typ). Cause: the reference diode had 1.02 V across it and the units 0.38 V. Fix: a
    cascoded reference unit on the DAC's cascode bias, which puts its drain within
    1 mV of the unit drains.
 
@@ -43,11 +53,12 @@ Sink output resistance 0.86 MOhm and gain 0.6 % high
 
 Source output resistance 6 MOhm at slow
    Cause: mirror L = 3 um and cascode L = 1 um. Fix: L = 5 um and L = 3 um,
-   which give 16 MOhm.
+   which give 16.2 MOhm (pmirror_compliance_tb, slow).
 
 nm floated to 6.3 V with enable low
    Cause: the master cascode is cut and leakage from the down path charges nm.
-   Fix: a hold diode with an enb switch on nm (the sink mirror's enb port).
+   Fix: a hold diode with an enb switch on nm (the sink mirror's enb port),
+   which holds nm at 0.18 to 0.35 V (bias_enable_tb, all three corners).
 
 Lower down-path PMOS at 5.56 V at the enable edge (fast)
    Cause: its source goes to vr1 + Vsg while nm still sits at 0 V. Fix: a wide
@@ -57,19 +68,27 @@ Lower down-path PMOS at 5.56 V at the enable edge (fast)
 Summing node at 1.85 V at code 0
    Cause: only leakage flows at code 0, so sum rises to the common-gate bias
    minus a subthreshold Vgs. Fix: the level diode shortened from L = 16 um to
-   9 um. sum stays at 1.74 V or less at code 0.
+   9 um. sum stays at 1.74 V or less at code 0 (sink_mirror_codes_tb, all
+   three corners).
 
 DAC drivers at 2.37 V in the first stress run
-   Cause: the deck stepped the code bits with no edge time. Fix: the deck uses
-   5 ns edges, and the drivers are sized with their switches.
+   Seen in hv_cascode_n_stress_tb (fast). Cause: the deck stepped the code
+   bits with no edge time. Fix: the deck uses 5 ns edges, and the drivers are
+   sized with their switches, which leaves 2.016 V there.
 
 vbcn dip of 0.3 V at a trim step
    Cause: the pass and pull-down devices of a branch overlap while tN and tNb
-   cross. Fix: the pull-down lengthened to L = 2.5 um. The dip is now 0.18 to
-   0.21 V and a step settles in 0.6 to 0.75 us.
+   cross (sink_mirror_trimstep_tb). Fix: the pull-down lengthened to
+   L = 2.5 um. The dip is now 0.18 to 0.21 V and a step settles in 0.6 to
+   0.75 us (the same testbench, all three corners).
 
 Output stacks
 -------------
+
+The first ten entries were met in the stack testbenches (stack_cycle_tb,
+stack_cal_tb, stack_open_tb, stack_on_tb, stack_off_tb and
+stack_short_close_tb) during the first cut; which of them showed each figure
+was not recorded.
 
 Kit n-well diode strings failed the operating point
    Cause: the kit's pd2nw diode divides its series resistance by its area, and
@@ -119,9 +138,9 @@ Short drive PMOS at 5.7 to 8.1 V
 Short p-well forward after opening, and the stress run stopped at 701.9 us
    Seen: the stress bench (typ, 13.4 V) stopped with a collapsed timestep at
    the ms3 p-well junction in the lone anodic phase on an open electrode. The
-   block deck that repeats it (short open, then 496 uA into 2 pF one
-   microsecond later, fast) gave the ms3 p-well 0.53 V forward and g3 at
-   9.9 V. Cause: while the short is closed g3 sits at vr2, and after opening
+   block testbench that repeats it, stack_short_open_tb (short open, then
+   496 uA into 2 pF one microsecond later, fast), gave the ms3 p-well 0.53 V
+   forward and g3 at 9.9 V. Cause: while the short is closed g3 sits at vr2, and after opening
    only the junction strings, which carry nanoamperes, bring it down to its
    divider level, which takes hundreds of microseconds. A WE edge from vret to
    vh in that time lifts g3, n1, n2 and the p-well above vr2. First attempt: a
@@ -132,26 +151,30 @@ Short p-well forward after opening, and the stress run stopped at 701.9 us
    at vr1 while it is open; hp falls fast at opening and rises as slowly as the
    g3 pull at closing, so opening moves g3 to near its divider level at once.
    The coupling capacitor went from 15 x 15 to 18 x 18 um, so a WE edge from
-   vret to vh brings g3 back to vr2. The same deck now gives the well 0.20 V
-   reverse, and stack_open_tb at typ, which did not finish before, gives a
-   peak of 5.30 V and 0.23 V reverse.
+   vret to vh brings g3 back to vr2. stack_short_open_tb (fast) now gives the
+   well 0.198 V reverse and g3 at 9.08 V, and stack_open_tb at typ, which did
+   not finish before, gave a peak of 5.30 V and 0.23 V reverse. The peak that
+   stack_short_open_tb prints, 5.71 V on the sink's mn3, comes from its ideal
+   source turning on in 5 ns; the channel's source turns on slower (see the
+   ls_top entry below), and the stress bench at fast gives 5.4311 V.
 
 Hold plate of the short 5.7 V above vr1
    Seen: xhpn at 5.70 V in the stress bench (typ, 13.4 V, with the probes of
-   the next entry still void). Cause: while the short is closed, hp is held
+   the ground probes still void, see Integration and logic). Cause: while the short is closed, hp is held
    only by its slow pull-up, so a WE edge at closing, carried through the
    coupling and the hold capacitors in series, lifted g3 to its clamp and hp
    a further 0.6 V above it. Fix: a junction clamp from hp to vr2.
 
 Source mp2 at 5.67 V when the source turns on into a low WE
-   Seen: the stress bench (typ, 13.4 V) at 541.9 us, the anodic phase of the
+   Seen: the stress bench (typ, 13.4 V), located by a folder run at 541.9 us,
+   the anodic phase of the
    open-electrode cycle, which starts with WE near 0.75 V; 5.51 V at the
    start of the first calibration. Cause: with WE low, g3 rests on its vr1
    clamp, so n2 sits one Vsg above it while n1 sits one Vsg above vr2, and
    the turn-on current, which the charge on psrc swells, raised the Vsg of
    mp2 (W = 100 um) more than that of mp3 (W = 150 um). Fix: mp2 widened to
-   W = 300 um. A run of the same deck with the wider mp2 gave 5.29 V for mp2
-   (5.16 V at the calibration start).
+   W = 300 um. A folder run of the same deck with the wider mp2 gave 5.29 V
+   for mp2 (5.16 V at the calibration start).
 
 WE-end gate clamps of the source and sink 5.56 V from vr2
    Seen: the stress bench (typ, 13.4 V) with the two fixes above gave
@@ -163,32 +186,36 @@ WE-end gate clamps of the source and sink 5.56 V from vr2
    the fast corner gave 5.486 V, at the sink's clamp. With both widened the
    stress bench gives 5.4996 V at typ and 5.431 V at fast, both at the
    source's high clamp, whose gate is at vr2 while g3 still falls about
-   1.03 V below vr1: the margin at typ is 0.4 mV.
+   1.03 V below vr1: the margin at typ was 0.4 mV, and is 0.6 mV with the
+   later changes (5.4994 V).
 
 Source mp3 at 5.84 V at slow when the source turns on into a low WE
    Seen: the stress bench at slow (ss, 0 C, 13.4 V) gave 5.85 V on the
-   source's mp3 at 541.9 us and 811.9 us, the anodic phases of the open
+   source's mp3, at 541.9 us and 811.9 us by a folder run, the anodic phases
+   of the open
    cycles, which start with WE near 0.75 V; mp2 took 5.29 V at the same
    instant. Cause: psrc sits at vh while the source is off, and a fast mp1
    turn-on lets its charge reach n1 at once, so mp2 and mp3 share about
-   11 V while both conduct hard. Attempts, each on the slow deck with
-   window measurements: mp3 widened to W = 300 um (5.54 V on mp3, 5.48 V on
+   11 V while both conduct hard. Attempts, each a folder run of the slow
+   deck: mp3 widened to W = 300 um (5.54 V on mp3, 5.48 V on
    mp2), mp2 narrowed back to W = 200 um (5.81 V on mp3). Fix: the ls_top
    output that pulls the mp1 gate down is a weak 0.42/2 device, so the gate
    falls slowly and the charge reaches the open WE gradually; mp2 and mp3
-   then stay at or under 5.26 V (slow). The charge mismatch at typ moved
-   from 0.0458 % to 0.0493 %.
+   then stay at or under 5.26 V (folder run, slow). The charge mismatch at
+   typ (stim bench) moved from 0.0458 % to 0.0493 %.
 
 Short ms2 at 5.82 V at slow when the short closes on an open WE near 0 V
-   Seen: the stress bench at slow (13.4 V), at 671.9 us, where the short
+   Seen: the stress bench at slow (13.4 V), at 671.9 us by a folder run,
+   where the short
    closes after the anodic-first open cycle, with WE at -0.01 V. The block
    deck stack_short_close_tb closes on 0.2 V too, but at the slow corner's
-   own supply of 12.2 V, where it gave 5.35 V. Cause: ms1 pulls n1 to vret at
+   own supply of 12.2 V, where it gave 5.35 V in the first cut's run. Cause: ms1 pulls n1 to vret at
    once while ms3, whose gate rests near vr1 with WE low, holds n2 near WE,
    so ms2 takes vret - WE. Attempts: the ms1 gate pull slowed from 0.42/1 to
-   0.42/4, which gives 5.60 V on ms2 and moves the peak to ms3 (5.62 V
+   0.42/4, which gives 5.60 V on ms2 (folder run) and moves the peak to ms3 (5.62 V
    between gate and body, since g3 then rises ahead of WE); the hold plate's
-   pull slowed as well (0.42/8), which gives 5.66 V on ms2. The 0.42/4 ms1
+   pull slowed as well (0.42/8), which gives 5.66 V on ms2 (folder run). The
+   0.42/4 ms1
    pull is kept: the stress bench now gives 5.6186 V at slow (ms3, gate to
    body), 5.4994 V at typ and 5.4311 V at fast. Still open, and listed in
    signoff/pending.
@@ -202,44 +229,48 @@ Crossing PMOS overstressed in ls_mid
    pull-down is a PMOS, so the node stops near 1.4 V.
 
 ls_mid latch stuck half-way with 39 uA static current
-   Cause: the tier-1 NMOS was still on at the level where the crossing PMOS cuts
+   Seen in ls_mid_tb. Cause: the tier-1 NMOS was still on at the level where the crossing PMOS cuts
    off. Fix: tier-1 NMOS 0.42/4 and PMOS 0.42/6.
 
 ls_top delay of 81 ns at slow
    Cause: each driver's pull-up waited for the slow rise of its latch node.
    Fix: the pull-up gates come from an inverter of the fast-falling node, which
-   gives 56 ns.
+   gives 56 ns (ls_top_tb, slow).
 
 1.8 V input inverter above 1.98 V
-   Cause: its own Miller kick from a 5 ns input edge reached 1.981 V at fast.
+   Cause: its own Miller kick from a 5 ns input edge reached 1.981 V at fast
+   (level-shifter testbenches).
    Fix: a thick-oxide inverter on vdd.
 
 vr1 latch node kicked to -0.6 V
    Cause: the set and reset devices were too strong for the latch. Fix:
-   0.42/0.5 devices, which leave -0.35 V at fast.
+   0.42/0.5 devices, which leave -0.35 V at fast (level-shifter
+   testbenches).
 
 Comparator latch stuck at its metastable point for 450 ns
    Cause: a StrongARM on 1.8 V with 3 mV of imbalance, whose unstable mode the
-   integrator damped. Lowering the preamplifier's output level fixed that but
+   integrator damped (comparator_tb). Lowering the preamplifier's output level fixed that but
    made the 1.8 V latch nodes overshoot vdd to 2.09 V. Fix: the latch runs on
    vr1 with thick-oxide devices, and the strobe is shifted up inside the block.
 
 Hold latch metastable at the operating point, 105 uA from vdd
-   Fix: the NAND hold latch was removed, and out is an inverter of one latch
+   Seen in comparator_tb (fast). Fix: the NAND hold latch was removed, and out is an inverter of one latch
    node, so out is valid only while the strobe is high.
 
 vcm spread of 0.2 V over corners
-   Cause: an NMOS and PMOS diode stack that the clamps could not track. Fix: a
+   Seen in comparator_tb over the three corners. Cause: an NMOS and PMOS
+   diode stack that the clamps could not track. Fix: a
    single long NMOS diode for vcm, and a long NMOS diode under the high-clamp
    replica.
 
 High clamp overshoot to 2.19 V on a 100 uA step
-   Cause: the clamp's Cgs bootstrapped its high-impedance gate. Fix: 1.8 pF MOS
+   Seen in comparator_clamp_tb. Cause: the clamp's Cgs bootstrapped its
+   high-impedance gate. Fix: 1.8 pF MOS
    capacitors on both clamp gates.
 
 Zero-input drift of 6.5 mV at fast
    Cause: the low clamp's leakage near vcm. Fix: vcm recentred between the
-   clamps, which leaves -1.5 to +2.6 mV (comparator_tb).
+   clamps, which leaves -1.5 to +2.6 mV (comparator_tb, all three corners).
 
 Integration and logic
 ---------------------
@@ -250,12 +281,13 @@ Logic never clocked in the first co-simulation
    spice/logic.spice lists every vector most significant bit first.
 
 Operating points of the INL bench at 0 V supply
-   Seen: -567 mA at psrc. Cause: the bench supply was a ramp, whose value at
+   Seen: -567 mA at psrc (inl bench, typ). Cause: the bench supply was a ramp, whose value at
    t = 0 is what an operating point sees. Fix: the supply sources carry their
    settled value as their DC value.
 
 Stress injection into an open WE reached 14.6 V
-   Seen: a peak of 6.64 V on the sink's mn3 at 111 us in the stress bench.
+   Seen: a peak of 6.64 V on the sink's mn3 at 111 us in the stress bench
+   (typ, 13.4 V).
    Cause: the bench's +50 uA current into WE started before calibration had
    turned on the preset and clamp, so it charged the open WE above vh. Fix:
    each injection now starts after its calibration has begun and ends before it
@@ -267,7 +299,8 @@ Phase level taken from spikes at the phase edges
    edges pull. Fix: the level is the median inside the window.
 
 Co-simulation slow and stopped by time reversal
-   Seen: an analog clock source forced 5 ns steps all through the stim bench,
+   Seen: an analog clock source forced 5 ns steps all through the stim bench
+   (typ),
    and d_cosim stopped with time reversal errors from the Icarus shim. Fix:
    the clock is a digital oscillator on a digital port, and the logic model
    has a delay of 400 ns, no less than the longest analog step, so the
@@ -282,7 +315,8 @@ Stress probes on the ground node were void
    probe that names vss. Cause: the probes name the channel's nets by its
    port names, and the bench tied the channel's ground to node 0, so every
    probe that used vss was invalid and the printed peak left those devices
-   out. Fix: the bench names its ground node vss and ties it to 0 through a
+   out (seen in a folder run of the stress bench at typ). Fix: the bench
+   names its ground node vss and ties it to 0 through a
    0 V source. The sign-off voids a run with ngspice errors, so this cannot
    pass unseen there.
 
@@ -293,8 +327,16 @@ Power-down with the short open stalled the stress run
    floats at about 1.5 to 2.5 V while vr2 falls below it, and the ms3 p-well,
    which follows WE, goes 0.2 V forward into its deep n-well at vr2. The
    forward bias is small and the supply is nearly off, but the token-area
-   junction model stalls in it. Run outside the sign-off with the same deck,
-   the run finished, with -0.21 V on that junction. Fix in the bench: the
+   junction model stalls in it. A folder run of the same deck, without added
+   measurements, finished, with -0.21 V on that junction. Fix in the bench: the
    sequence ends, as the plan's does, with an open-electrode cycle, so the
    short is closed when the supply ramps down. A power-down with the short
    open and the electrode floating is not simulated.
+
+Compliance bench did not finish at typ
+   Seen: the compliance bench at typ ran out its 30 minutes on the design with
+   the widened clamps and mp2, before the slow source edge and ms1 pull, while
+   slow and fast finished in about 3 minutes. Its log ends after the operating
+   point, so where it stalled is not known. On the design as committed it
+   finishes in 50 s (0.0076 %), and in the CI run too. No fix was made for it:
+   a recurrence fails the sign-off as a time-out.

@@ -6,6 +6,12 @@ readers who had only the specification and the plan. The table keeps every
 finding with its failing case, its severity, the fix as it is now built, and
 the bench or run that covers it. R1 to R9 come from the first review, S1 to S5
 from the second. Severity is as the review gave it (blocker, major, minor).
+The figures in a failing case are the review's, worked out from the plan and
+not simulated. The other figures are from the schematic. A block testbench NAME_tb is run by
+``make block DECK=benches/blocks/NAME_tb.spice CORNER=...``, and a channel bench
+by ``signoff sim signoff/stimulator.toml BENCH --corner ...``; figures marked
+first cut were made in the first cut of the block, the others on 2026-12-21 on
+the design as committed.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +29,7 @@ from the second. Severity is as the review gave it (blocker, major, minor).
      - A two-sided clamp on x in the comparator block holds x between about
        1.0 and 2.0 V and absorbs 100 uA, on only while cal is high. The sink
        stack stays in triode at 540 uA, so WE follows x within 34 mV at
-       x = 2.0 V (slow).
+       x = 2.0 V (stack_cal_tb, slow, first cut).
      - stress bench (calibrations with +50 uA and -50 uA into WE),
        comparator_clamp_tb, stack_cal_tb
    * - R2
@@ -69,7 +75,8 @@ from the second. Severity is as the review gave it (blocker, major, minor).
        devices' rating.
      - blocker
      - A thick-oxide common-gate device in hv_cascode_n, biased from iref,
-       holds sum between 0.98 and 1.74 V over codes and corners.
+       holds sum between 0.98 and 1.74 V over codes and corners
+       (sink_mirror_codes_tb, first cut).
      - stress bench (DAC devices probed), inl bench at every code
    * - R7
      - A short one clock after the second phase divides the residual before it
@@ -94,7 +101,8 @@ from the second. Severity is as the review gave it (blocker, major, minor).
      - minor
      - Every trim branch is built of 25/1.5 fingers, and the half-step branch
        is off during every decision and on after the search. Trim steps are
-       within 0.015 % of output of their weights (sink_mirror_trim_tb).
+       within 0.015 % of output of their weights (sink_mirror_trim_tb, three
+       corners, first cut).
      - inl bench (trim steps printed), stim bench
    * - S1
      - Toggling enable after calibration reset the trim and recalibrated into
@@ -124,13 +132,15 @@ from the second. Severity is as the review gave it (blocker, major, minor).
      - major
      - ms2 is a PMOS with its gate at vr1 that never switches, and ms3's gate
        is the WE-referenced divider. Closing on 0.2 V, 3.23 V, 10.17 V and
-       vh - 0.2 V stays at or under 5.45 V (stack_short_close_tb). Opening
+       vh - 0.2 V stays at or under 5.26 V (stack_short_close_tb, typ; 5.35
+       and 5.34 V at slow and fast, first cut). Opening
        drops the rail plate of g3's hold capacitor from vr2 to vr1, so g3
        falls at once to near its divider level, and a drive one clock after
        opening no longer lifts the ms3 p-well above vr2. At the slow corner
        and 13.4 V, closing on an open WE near 0 V still puts 5.60 V on ms2
-       and 5.62 V between the gate and body of ms3: open, listed in
-       signoff/pending.
+       (a copy of the stress run folder, run by ngspice with window
+       measurements) and 5.6186 V between the gate and body of ms3 (stress
+       bench, slow): open, listed in signoff/pending.
      - stress bench (anodic-first open-electrode cycle),
        stack_short_close_tb
    * - S5

@@ -10,11 +10,38 @@ if {[llength $argv] < 1 || [llength $argv] > 2} { usage }
 set deck [lindex $argv 0]
 set corner [expr {[llength $argv] == 2 ? [lindex $argv 1] : "typ"}]
 
-# Corner table, as in the locked limits
-array set process {typ tt slow ss fast ff}
-array set supply  {typ 12.8 slow 12.2 fast 13.4}
-array set logic   {typ 1.8 slow 1.62 fast 1.98}
-array set temp    {typ 37 slow 0 fast 85}
+# Corners from the specification's limits, each [[corner]] table read for its
+# name, process, vdd, temp and vlogic
+set root [file normalize [file dirname [file dirname [info script]]]]
+set limits [file join $root signoff stimulator.limits.toml]
+if {[catch {open $limits} in]} {
+    puts stderr "blockbench: no limits file $limits"
+    exit 2
+}
+set tables [regsub -all {\[\[corner\]\]} [read $in] "\x01"]
+close $in
+foreach table [lrange [split $tables "\x01"] 1 end] {
+    set table [lindex [split $table "\["] 0]
+    set found {}
+    foreach {key pattern} {
+        name    {\mname\s*=\s*"([^"]+)"}
+        process {\mprocess\s*=\s*"([^"]+)"}
+        vdd     {\mvdd\s*=\s*([-0-9.eE]+)}
+        temp    {\mtemp\s*=\s*([-0-9.eE]+)}
+        vlogic  {\mvlogic\s*=\s*([-0-9.eE]+)}
+    } {
+        if {![regexp $pattern $table -> value]} {
+            puts stderr "blockbench: a corner in $limits has no $key"
+            exit 2
+        }
+        dict set found $key $value
+    }
+    set name [dict get $found name]
+    set process($name) [dict get $found process]
+    set supply($name) [dict get $found vdd]
+    set temp($name) [dict get $found temp]
+    set logic($name) [dict get $found vlogic]
+}
 if {![info exists process($corner)]} { usage }
 if {![file readable $deck]} {
     puts stderr "blockbench: no deck $deck"
@@ -31,7 +58,6 @@ if {![file readable $lib]} {
 }
 
 # Write the run deck: title, models and corner, then the bench body
-set root [file normalize [file dirname [file dirname [info script]]]]
 set name [file rootname [file tail $deck]]
 set dir [file join $root build blocks $name $corner]
 file mkdir $dir

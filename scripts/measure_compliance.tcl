@@ -17,13 +17,11 @@ proc end_current {times current drive after} {
     return [list $fall [expr {abs($mean)}]]
 }
 
-if {[catch {waveform::inputs $argv {compliance.dat}} paths]} {
-    fail $paths
+if {[catch {waveform::load $argv compliance.dat} table]} {
+    fail $table
 }
-lassign $paths path
 
 if {[catch {
-    set table [waveform::read $path]
     set times  [waveform::column $table time]
     set low    [waveform::column $table i_low]
     set high   [waveform::column $table i_high]

@@ -65,13 +65,11 @@ proc cycle {table start} {
         current_ua [expr {1e6 * ([dict get $first current] + [dict get $second current]) / 2}]]
 }
 
-if {[catch {waveform::inputs $argv {stim.dat}} paths]} {
-    fail $paths
+if {[catch {waveform::load $argv stim.dat} table]} {
+    fail $table
 }
-lassign $paths path
 
 if {[catch {
-    set table [waveform::read $path]
     set times [waveform::column $table time]
 
     # Calibration time from reset release to cal_done

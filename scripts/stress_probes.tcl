@@ -8,6 +8,9 @@
 # any 5 V device over the run, peak_thin_v for 1.8 V devices, and the least and
 # largest reverse voltage of the p-well to deep n-well junctions. With TOP given
 # as "-", the top level of the first FILE (a testbench) is flattened instead.
+# The probes name TOP's port nets by the port names, so the bench must connect
+# each port to a net of the same name, ground included (a node named as the
+# ground port, tied to 0); a probe of a missing net is an ngspice error.
 
 proc fail {message} {
     puts stderr "stress_probes: $message"

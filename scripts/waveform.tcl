@@ -143,3 +143,9 @@ proc waveform::inputs {arguments names} {
     }
     error "give [join $names { and }] on the command line, or run with SIGNOFF_DIR set"
 }
+
+# The table of a measurement's single data file, found as waveform::inputs says
+proc waveform::load {arguments name} {
+    lassign [waveform::inputs $arguments [list $name]] path
+    return [waveform::read $path]
+}

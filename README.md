@@ -25,7 +25,9 @@ subcircuit in spice/, with the logic co-simulated). Nothing is drawn or
 extracted yet. Each figure comes from
 `signoff sim signoff/stimulator.toml BENCH --corner CORNER --samples N`, run on
 2026-12-20 and 2026-12-21 on the design as committed here; the mismatch rows used 20 samples
-at typ, the others nominal matching. Corners: typ (tt, 12.8 V, 37 C), slow (ss,
+at typ, the others nominal matching. The CI run of this commit (`.ci/run` in a
+clean clone, 2026-12-21, through `signoff run`) gave the same worst figure for
+every row. Corners: typ (tt, 12.8 V, 37 C), slow (ss,
 12.2 V, 0 C), fast (ff, 13.4 V, 85 C); the stress bench runs at 13.4 V at every
 corner.
 
