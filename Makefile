@@ -11,20 +11,31 @@ COSIM  := build/cosim/stim_cosim.vvp
 PROBES := build/stress/probes.spice
 CELLS  := $(filter-out spice/channel.spice spice/logic.spice,$(wildcard spice/*.spice))
 
-.PHONY: all build sim block test check pending plots clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: all build layout sim block test check pending plots clean
 
 all: build
 
 # Logic compiled for the ngspice co-simulation, and the stress probes
 build: $(COSIM) $(PROBES)
 
-$(COSIM): $(RTL) benches/cosim/stim_cosim.sv
+$(COSIM): $(RTL) rtl/stim_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
 $(PROBES): scripts/stress_probes.tcl spice/channel.spice spice/logic.spice $(CELLS)
 	@mkdir -p $(dir $@)
 	tclsh scripts/stress_probes.tcl $@ channel xchannel spice/channel.spice spice/logic.spice $(CELLS)
+
+# Drawn blocks, each written by its Magic script to build/layout/CELL.gds
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
 # One bench at one corner, nominal matching unless SAMPLES is set
 sim: build
@@ -39,7 +50,7 @@ test: build
 	tclsh tests/run.tcl
 
 # Everything CI runs: own tests, then every configuration whole
-check: test
+check: test layout
 	tclsh scripts/signoff_all.tcl
 
 # The README's plot, from the stim bench at typ (needs gnuplot)
