@@ -43,7 +43,7 @@ velectrode electrode_on 0 pwl(0 0 44u 0 44.1u 1)
 .control
 set num_threads=1
 save v(we) v(vret) v(cathodic) v(anodic) v(cal_rst_n) v(cal_done) v(vr1)
-+ v(xchannel.xcore.gshort) v(xchannel.xcore.t5) v(xchannel.xcore.t4) v(xchannel.xcore.t3) v(xchannel.xcore.t2)
++ v(xchannel.sink_on) v(xchannel.source_on) v(xchannel.xcore.gshort) v(xchannel.xcore.t5) v(xchannel.xcore.t4) v(xchannel.xcore.t3) v(xchannel.xcore.t2)
 + v(xchannel.xcore.t1) v(xchannel.xcore.t0)
 + v.xsupply.vs_vh#branch v.xsupply.vs_vdd#branch v.xsupply.vs_vr1#branch
 + v.xsupply.vs_vr2#branch v.xelectrode.vs_we#branch
@@ -72,12 +72,14 @@ let i_vr1 = v.xsupply.vs_vr1#branch
 let i_vr2 = v.xsupply.vs_vr2#branch
 let cathodic = v(cathodic)
 let anodic = v(anodic)
+let sink_on = v(xchannel.sink_on)
+let source_on = v(xchannel.source_on)
 let cal_rst_n = v(cal_rst_n)
 let cal_done = v(cal_done)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata stim.dat i_we v_we v_ret cathodic anodic cal_rst_n cal_done short_gate
+wrdata stim.dat i_we v_we v_ret cathodic anodic sink_on source_on cal_rst_n cal_done short_gate
 + i_vh i_vdd i_vr1 i_vr2
 .endc
 .end

@@ -8,61 +8,72 @@ proc fail {message} {
     exit 1
 }
 
-# Charge, width and end of one phase of the electrode current. The phase level
-# is the median inside the window, so switching spikes do not set it.
-proc phase {times current start stop sign} {
+# Charge, level, current and onset peak of one phase. The charge is taken
+# over the window, edges included. The level is the median of the current
+# while the logic drives the phase, so switching spikes do not set it, and the
+# current is the charge over that drive time.
+proc phase {times current start stop sign on off} {
+    set name [expr {$sign > 0 ? "anodic" : "cathodic"}]
     set polarity {}
     set inside {}
+    set onset 0.0
+    set onset_start [expr {$on - 1.5e-6}]
+    set onset_stop [expr {$on + 1e-6}]
     foreach t $times value $current {
         set signed [expr {$sign * $value}]
         lappend polarity $signed
-        if {$t > $start && $t < $stop} {
+        if {$t > $on && $t < $off} {
             lappend inside $signed
+        }
+        if {$t >= $onset_start && $t <= $onset_stop && abs($value) > $onset} {
+            set onset [expr {abs($value)}]
         }
     }
     set charge [waveform::integral $times $polarity $start $stop]
     if {$charge <= 0 || [llength $inside] < 3} {
-        error "no [expr {$sign > 0 ? "anodic" : "cathodic"}] charge between $start and $stop"
+        error "no $name charge between $start and $stop"
     }
     set sorted [lsort -real $inside]
     set level [lindex $sorted [expr {[llength $sorted] / 2}]]
     if {$level <= 0} {
-        error "no [expr {$sign > 0 ? "anodic" : "cathodic"}] phase between $start and $stop"
+        error "no $name phase between $on and $off"
     }
-    set rise [waveform::crossing $times $polarity [expr {$level / 2}] rise $start]
-    set fall [waveform::crossing $times $polarity [expr {$level / 2}] fall $rise]
-    return [dict create charge $charge rise $rise fall $fall \
-        current [expr {$charge / ($fall - $rise)}]]
+    return [dict create charge $charge level $level \
+        current [expr {$charge / ($off - $on)}] onset_ratio [expr {$onset / $level}]]
 }
 
-# Figures of one cathodic-first cycle
+# Figures of one cathodic-first cycle, its windows set by the logic's drive
+# of the sink and the source
 proc cycle {table start} {
-    set times    [waveform::column $table time]
-    set current  [waveform::column $table i_we]
-    set cathodic [waveform::column $table cathodic]
-    set anodic   [waveform::column $table anodic]
-    set level [expr {[waveform::maximum $cathodic] / 2}]
+    set times   [waveform::column $table time]
+    set current [waveform::column $table i_we]
+    set sink    [waveform::column $table sink_on]
+    set source  [waveform::column $table source_on]
+    set level [expr {[waveform::maximum $sink] / 2}]
 
-    set cathodic_rise [waveform::crossing $times $cathodic $level rise $start]
-    set anodic_rise   [waveform::crossing $times $anodic $level rise $cathodic_rise]
-    set anodic_fall   [waveform::crossing $times $anodic $level fall $anodic_rise]
+    set sink_rise   [waveform::crossing $times $sink $level rise $start]
+    set sink_fall   [waveform::crossing $times $sink $level fall $sink_rise]
+    set source_rise [waveform::crossing $times $source $level rise $sink_fall]
+    set source_fall [waveform::crossing $times $source $level fall $source_rise]
 
-    # Integrate each phase with its edges, and stop 5 us after the second
-    set first [phase $times $current $cathodic_rise $anodic_rise -1]
-    set end_guess [expr {$anodic_fall + 4e-6}]
-    set second [phase $times $current $anodic_rise $end_guess 1]
-    set residual_time [expr {[dict get $second fall] + 5e-6}]
-    set second [phase $times $current $anodic_rise $residual_time 1]
+    # Start before the short opens, split in the gap, stop 5 us after the second phase
+    set begin [expr {$sink_rise - 2e-6}]
+    set split [expr {($sink_fall + $source_rise) / 2}]
+    set residual_time [expr {$source_fall + 5e-6}]
+    set first  [phase $times $current $begin $split -1 $sink_rise $sink_fall]
+    set second [phase $times $current $split $residual_time 1 $source_rise $source_fall]
 
     set cathodic_charge [dict get $first charge]
     set anodic_charge   [dict get $second charge]
     set mean [expr {($anodic_charge + $cathodic_charge) / 2}]
     return [dict create \
-        start $cathodic_rise \
+        start $begin \
+        end $source_fall \
         residual_time $residual_time \
         anodic_charge $anodic_charge \
         mismatch_pct [expr {100 * abs($anodic_charge - $cathodic_charge) / $mean}] \
-        current_ua [expr {1e6 * ([dict get $first current] + [dict get $second current]) / 2}]]
+        current_ua [expr {1e6 * ([dict get $first current] + [dict get $second current]) / 2}] \
+        onset_ratio [expr {max([dict get $first onset_ratio], [dict get $second onset_ratio])}]]
 }
 
 if {[catch {waveform::load $argv stim.dat} table]} {
@@ -82,12 +93,14 @@ if {[catch {
 
     # Full-scale cycle, then the code-4 cycle
     set full  [cycle $table $finish]
-    set small [cycle $table [expr {[dict get $full start] + 10e-6}]]
+    set small [cycle $table [dict get $full end]]
     set period [expr {[dict get $small start] - [dict get $full start]}]
 
     puts [format "charge_mismatch_pct = %.4f" [dict get $full mismatch_pct]]
     puts [format "fullscale_ua = %.3f" [dict get $full current_ua]]
     puts [format "code4_mismatch_pct = %.4f" [dict get $small mismatch_pct]]
+    puts [format "onset_ratio = %.3f" [dict get $full onset_ratio]]
+    puts [format "code4_onset_ratio = %.3f" [dict get $small onset_ratio]]
 
     # Supply current beyond the load over the full-scale cycle
     set supply {}
