@@ -11,13 +11,23 @@ COSIM  := build/cosim/stim_cosim.vvp
 PROBES := build/stress/probes.spice
 CELLS  := $(filter-out spice/channel.spice spice/logic.spice,$(wildcard spice/*.spice))
 
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all build layout sim block test check pending plots clean
+.PHONY: all help build layout sim block test check pending plots clean
 
 all: build
+
+help:
+	@echo "make sim      one bench at one corner through signoff sim (BENCH=$(BENCH) CORNER=$(CORNER) SAMPLES=$(SAMPLES))"
+	@echo "make check    the project's tests, the layouts, then signoff run on every configuration in signoff/"
+	@echo "make test     the project's tests alone"
+	@echo "make layout   the drawn blocks, from layout/*.tcl to build/layout/*.gds"
+	@echo "make block    one block testbench (DECK=benches/blocks/NAME_tb.spice CORNER=typ|slow|fast)"
+	@echo "make plots    the plots in doc/plots"
+	@echo "make pending  the open items"
+	@echo "make clean    remove build/"
 
 # Logic compiled for the ngspice co-simulation, and the stress probes
 build: $(COSIM) $(PROBES)
@@ -38,7 +48,8 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
 # One bench at one corner, nominal matching unless SAMPLES is set
-sim: build
+sim: $(COSIM) layout $(if $(filter stress,$(BENCH)),$(PROBES))
+	@echo "sim: $(BENCH) at $(CORNER) through signoff sim, which prints nothing until the bench ends (stim takes about 3 minutes)"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # A block testbench outside the sign-off
