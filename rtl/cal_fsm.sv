@@ -101,6 +101,7 @@ module cal_fsm (
         end
 
     logic searching_next, clamping_next;
+    logic strobe_on, strobe_hold;
 
     assign searching_next = state_next == BIT_SET || state_next == INTEGRATE ||
                             state_next == DECIDE;
@@ -115,7 +116,7 @@ module cal_fsm (
             short_on    <= 1'b0;
             cal_on      <= 1'b0;
             preset      <= 1'b0;
-            strobe      <= 1'b0;
+            strobe_on   <= 1'b0;
             half_on     <= 1'b1;
             cal_done    <= 1'b0;
         end else begin
@@ -127,11 +128,20 @@ module cal_fsm (
             cal_on    <= clamping_next;
             source_on <= searching_next || (state_next == SETTLE && count_next == 2'd3);
             preset    <= state_next == BIT_SET || (state_next == SETTLE && count_next >= 2'd2);
-            strobe    <= state_next == DECIDE;
+            strobe_on <= state_next == DECIDE;
 
             // The half step is off during every decision and on once the search ends
             half_on  <= !searching_next;
             cal_done <= state_next == DONE;
         end
+
+    // Hold the strobe half a clock past the decision
+    // DECIDE samples comp on the edge that clears strobe_on, and comp is valid only
+    // while the strobe is high, so the strobe falls on the next falling edge instead.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) strobe_hold <= 1'b0;
+        else        strobe_hold <= strobe_on;
+
+    assign strobe = strobe_on | strobe_hold;
 
 endmodule

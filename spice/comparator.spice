@@ -89,6 +89,13 @@ xoutp out latm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 xdumn outx latp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdump outx latp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* model the n-wells that sit on signal nodes
+* Each well area is folded into an equivalent perimeter (area=1e-12), because the
+* kit diode's series resistance scales as 1/area and at the drawn area is nearly zero.
+xnwvm vss vm sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=29 $ xmpr, 33 um2, 23 um
+xnwvcm vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=58 $ xmpf, 104 um2, 42 um
+xnwtail vss tail sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=52 $ xinp and xinm in one well, 88 um2, 38 um
+
 * add the estimated wire loads
 cw_x x vss 10f
 cw_xs xs vss 5f

@@ -111,12 +111,4 @@ xunit30 tail30 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 
 xcasc30 bit4 vbc tail30 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit31 tail31 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasc31 bit4 vbc tail31 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Wire loads
-cw_sum sum vss 30f
-cw_bit0 bit0 vss 5f
-cw_bit1 bit1 vss 5f
-cw_bit2 bit2 vss 20f
-cw_bit3 bit3 vss 40f
-cw_bit4 bit4 vss 80f
 .ends dac_array

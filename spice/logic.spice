@@ -1,9 +1,11 @@
 * Channel logic, co-simulated
 
 * The FSM and the sequencer run as compiled SystemVerilog in d_cosim
-* Every output is delayed by 400 ns, no less than the longest analog step, so
-* that the co-simulator never has to step back: d_cosim cannot undo a step.
-.model stim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/stim_cosim.vvp"] delay=400n
+* Every output is delayed by logic_delay, which must be no less than the longest
+* analog step because d_cosim cannot undo a step. A bench with a short maximum
+* step may set a shorter delay with its own .param after this include.
+.param logic_delay=400n
+.model stim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/stim_cosim.vvp"] delay={logic_delay}
 
 * clk is a digital node: it feeds only the co-simulated registers
 .subckt logic clk enable cal_rst_n cathodic anodic code4 code3 code2 code1 code0 comp

@@ -23,8 +23,23 @@ module tb_sequences;
     always #500 clk = ~clk;
 
     // The source lies between trim codes target - 1 and target, so the node
-    // rises while the trim is below target and the search ends on target - 1
-    assign comp = trim < target;
+    // rises while the trim is below target and the search ends on target - 1.
+    // As in the comparator, the decision is taken at the strobe's rise and comp
+    // is valid only while the strobe is high.
+    logic decision = 1'b0;
+    always @(posedge strobe) decision = trim < target;
+    assign comp = strobe && decision;
+
+    // Measure every strobe: rise and fall times, and clock level at the fall
+    time strobe_rise = 0;
+    int  strobes = 0;
+    int  strobes_timed = 0;
+    always @(posedge strobe) strobe_rise = $time;
+    always @(negedge strobe)
+        if (strobe_rise != 0) begin
+            strobes++;
+            if ($time - strobe_rise == 1500 && !clk) strobes_timed++;
+        end
 
     always @(posedge cal_on) cal_starts++;
 
@@ -83,6 +98,10 @@ module tb_sequences;
         check($sformatf("search ends one below the target (%0d)", trim), trim == target - 1);
         check("half step on after the search", half_on);
         check("short stays open after calibration", !short_on);
+        @(negedge clk);
+        #1;
+        check($sformatf("six strobes, each held to the falling edge after its decision (%0d of %0d)",
+                        strobes_timed, strobes), strobes == 6 && strobes_timed == 6);
 
         // A full cycle: the short waits 10 clocks after the second phase
         phase(1'b1, 100);
