@@ -61,6 +61,9 @@ if {[catch {
 
     # Judge each kept bit against the sign of the node's drift in its window,
     # from the preset opening to the strobe
+    # A decided bit never changes again, so it is read at the end of the run,
+    # where no edge of the logic can be mistaken for it.
+    set end [lindex $times end]
     set judged 0
     set wrong 0
     set least {}
@@ -81,7 +84,7 @@ if {[catch {
             error "no preset opens before strobe $index"
         }
         set drift [expr {[waveform::at $times $node $rise] - [waveform::at $times $node $start]}]
-        set kept [bit_at $table trim$bit $fall $level]
+        set kept [bit_at $table trim$bit $end $level]
         set rising [expr {$drift > 0}]
         if {$least eq {} || abs($drift) < $least} {
             set least [expr {abs($drift)}]
@@ -104,7 +107,6 @@ if {[catch {
 
     # Trim code at the end of the run
     set code 0
-    set end [lindex $times end]
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         set code [expr {2 * $code + [bit_at $table trim$bit $end $level]}]
     }

@@ -22,6 +22,12 @@ check "wrong case judges five decisions" {[near $figures judged_decisions 5 0]}
 check "wrong case finds two wrong decisions" {[near $figures wrong_decisions 2 0]}
 check "wrong case least drift 12 mV" {[near $figures least_drift_mv 12.0 0.5]}
 
+# Trim bits that change as the strobe falls are still read as kept
+lassign [measure measure_cal.tcl cal_short_strobe.dat] status figures
+check "cal_short_strobe.dat runs" {$status == 0}
+check "short strobe trim code 42" {[near $figures trim_code 42 0]}
+check "short strobe has no wrong decision" {[near $figures wrong_decisions 0 0]}
+
 # Broken inputs must fail
 foreach name {cal_garbled.dat cal_five_strobes.dat cal_no_done.dat cal_no_node.dat no_such_file.dat} {
     lassign [measure measure_cal.tcl $name] status

@@ -43,8 +43,10 @@ proc steps {pairs} {
 # opens at 10 us, each decision takes 4 us, a strobe rises 2 us after its
 # preset opens and falls 1.5 us later, and cal_done rises 1 us after the last
 # strobe rises. drifts are the node's moves in volts and kept the bits that the
-# logic keeps, both from the most significant bit down.
-proc calibration {release drifts kept {strobes 6} {done 1}} {
+# logic keeps, both from the most significant bit down. A strobe_length of 1 us
+# makes the strobe fall on the decision edge, and trim_lag delays the trim's
+# change after that edge.
+proc calibration {release drifts kept {strobes 6} {done 1} {strobe_length 1.5e-6} {trim_lag 0}} {
     global logic common
     set reset [steps [list $release $logic]]
     set preset_pairs [list 8e-6 $logic]
@@ -68,12 +70,12 @@ proc calibration {release drifts kept {strobes 6} {done 1}} {
         lappend node [expr {$decide + 0.2e-6}] $common
 
         if {$index < $strobes} {
-            lappend strobe_pairs $rise $logic [expr {$rise + 1.5e-6}] 0
+            lappend strobe_pairs $rise $logic [expr {$rise + $strobe_length}] 0
         }
 
         # keep or clear this bit and set the next one
         set level [expr {[lindex $kept $index] ? $logic : 0}]
-        dict lappend trims $bit $decide $level
+        dict lappend trims $bit [expr {$decide + $trim_lag}] $level
         if {$bit > 0} {
             dict lappend trims [expr {$bit - 1}] $decide $logic
             lappend preset_pairs $decide $logic
@@ -128,6 +130,10 @@ write_case cal_reference.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 
 
 # Two decisions wrong beyond the margin, one within it, the least drift on trim3
 write_case cal_wrong.dat [calibration 3e-6 {0.150 -0.080 0.012 -0.040 0.030 -0.025} {1 1 0 0 1 1}]
+
+# Strobe falling on the decision edge, as the logic once had it, and the
+# trim settling 20 ns later
+write_case cal_short_strobe.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0} 6 1 1e-6 20e-9]
 
 # A value that is not a number
 write_case cal_garbled.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0}] 200
