@@ -272,6 +272,16 @@ Zero-input drift of 6.5 mV at fast
    Cause: the low clamp's leakage near vcm. Fix: vcm recentred between the
    clamps, which leaves -1.5 to +2.6 mV (comparator_tb, all three corners).
 
+Comparator wells on signal nodes had no junction
+   Seen: the n-wells of the vcm follower's PMOS (body vcm), of its level
+   diode (body vm) and of the input pair (body tail) had no junction to the
+   substrate in the schematic, so those nodes missed its capacitance and
+   leakage. Fix: a pd2nw diode from vss to each of the three wells, its area
+   folded into an equivalent perimeter as for the level shifters' p-wells.
+   With them comparator_tb still decides all six slots right, with a
+   zero-input drift of -0.64, -1.51 and +2.54 mV and a strobe-to-output delay
+   of 9.9, 11.1 and 8.9 ns (typ, slow, fast, schematic).
+
 Integration and logic
 ---------------------
 
@@ -340,3 +350,151 @@ Compliance bench did not finish at typ
    point, so where it stalled is not known. On the design as committed it
    finishes in 50 s (0.0076 %), and in the CI run too. No fix was made for it:
    a recurrence fails the sign-off as a time-out.
+
+Calibration decision taken on the edge that dropped the strobe
+   Seen: DECIDE sampled comp on the rising clock edge that also cleared the
+   strobe, and comp, an inverter of one latch node, is valid only while the
+   strobe is high. With the logic's outputs delayed by 10 ns, the strobe fell
+   10.5 ns after the sampling edge and comp 1.2 ns later (cal bench, typ, with
+   the old logic in a scratch copy). The 400 ns delay of the other benches hid
+   this, and in silicon only a register's clock-to-output time and about a
+   nanosecond of comparator reset stand between comp and the register's hold
+   time. Fix: the strobe is the OR of its rising-edge register and a
+   falling-edge copy of it, so it falls half a clock after the decision, and
+   comp now stays valid 511.7 ns past the sampling edge (cal bench, typ). The
+   search keeps its 31 clocks. tb_sequences checks that each of the six
+   strobes is 1.5 clocks long and falls on a falling edge, which the old logic
+   fails (0 of 6).
+
+Cal bench with a 10 ns logic delay
+   The cal bench runs one calibration on the stim bench's channel with the
+   electrode open, the logic's outputs delayed by 10 ns (the deck sets
+   logic_delay after it includes spice/logic.spice) and a maximum step of
+   10 ns, in about 2 minutes a corner. scripts/measure_cal.tcl judges each kept
+   trim bit against the sign of the node's drift from the preset's opening to
+   the strobe, wherever that drift exceeds 20 mV, and the row cal_decisions
+   allows no wrong decision. The runs below are on the schematic with the
+   extracted DAC array (``signoff sim signoff/stimulator.toml cal --corner
+   ...``).
+
+   ======== ========= ================ =============== =================
+   corner   trim code calibration (us) wrong decisions least drift (mV)
+   ======== ========= ================ =============== =================
+   typ      32        30.508           0 of 6          142.1
+   slow     32        30.508           0 of 6          128.2
+   fast     32        30.508           0 of 6          37.7
+   ======== ========= ================ =============== =================
+
+   The old logic at 10 ns also kept every bit right (typ), because the
+   co-simulator samples comp at the clock edge itself. The stim bench at typ
+   with the new logic gives the same trim, 30.898 us and 0.0493 % as before.
+
+Kept bits read on a moving trim
+   Seen: the first measure_cal read each kept bit at the strobe's fall, and
+   on the old logic's run it found 2 wrong decisions where the trim had only
+   begun to change at that instant. Fix: a decided bit never changes again, so
+   the script reads every kept bit at the end of the run. The case
+   cal_short_strobe, whose trim settles 20 ns after the strobe falls, gives 3
+   wrong decisions with the old reading and none now.
+
+Comparator inputs swapped, as a planted fault
+   tests/faults/comparator_swapped_inputs.patch exchanges the gates of the
+   comparator's input pair. Every decision is then inverted, the trim ends at
+   0 and cal_decisions reads 6 at typ, slow and fast (``signoff run
+   signoff/stimulator.toml --only faults``, schematic, run before the DAC
+   array was drawn).
+
+DAC array layout
+----------------
+
+layout/dac_array.tcl draws the whole dac_array subcircuit from the kit's
+Magic device generators, and ``make layout`` runs it to write
+build/layout/dac_array.gds. Each of the 31 units (4/3) shares a slot with its
+cascode (4/1.2), which stands above it with its source column over the unit's
+drain column and one metal 1 strap between them. The slots form a 4 by 8 core
+in common centroid inside a ring of dummy slots, 10 by 6 slots in all, and every
+terminal of the 29 dummy slots is tied to vss. The core is laid out as below,
+bottom row first, D being the inner dummy. Every bit but bit 0 is
+point-symmetric about the centre, and bit 0 sits next to it.
+
+====== = = = = = = = =
+row    core columns
+------ ---------------
+1      3 4 3 4 3 4 3 4
+2      4 2 4 D 1 4 2 4
+3      4 2 4 1 0 4 2 4
+4      4 3 4 3 4 3 4 3
+====== = = = = = = = =
+
+A p-tap guard ring surrounds the array, and a tap strip between every two
+rows keeps each device within 15 um of a tap. Along each row, metal 2
+carries vbn under the units, the vss track across the units, one track for
+each bit present across the cascodes, and vbc over the cascodes. A metal 3
+line for each bit collects its tracks and runs down to that bit's steering
+pair. Below the array stand the steering pairs and the bit drivers, one
+column for each bit, inside their own p-tap ring, with the drivers' pfets in
+one n-well tied to vdd. Every port is labelled on metal 2 or 3, and the inner
+nets carry the schematic's names (tail1 to tail31, bit, dn and dp), which
+the stress probes use. The block measures 67.4 by 113.4 um (7652 um2 as
+signoff measures it). The extracted netlist holds every unit and cascode as
+its own device, so each draws its own mismatch, and the dummies with all
+their terminals on vss.
+
+The runs below are on the extracted layout. signoff/dac_array.toml judges
+the block alone with its units bench (benches/dac_array/inl.spice), the sum
+current at every code with the sum node held at 1.2 V and the bias block as
+a bench source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check or figure
+     - result
+     - run
+   * - DRC (KLayout and Magic's full rules), LVS, pex
+     - pass
+     - ``signoff run signoff/dac_array.toml``
+   * - unit_inl (at most 0.25 LSB), 20 samples at typ
+     - 0.016 to 0.088 LSB
+     - the same run
+   * - unit INL at nominal matching, typ, slow and fast
+     - 0.00006, 0.00015 and 0.00001 LSB
+     - ``signoff sim signoff/dac_array.toml units --samples 0``
+   * - unit current, typ, slow and fast
+     - 3.9895, 3.9883 and 3.9904 uA
+     - the same runs
+   * - channel inl, typ
+     - 0.0032 LSB nominal, 0.025 to 0.104 LSB over 20 samples
+     - ``signoff sim signoff/stimulator.toml inl``, extracted DAC array
+   * - channel compliance, slow
+     - 0.0021 %
+     - ``signoff sim signoff/stimulator.toml compliance``, extracted DAC
+       array
+
+Contacts painted over the generated ones
+   Seen: Magic's DRC reported that a layer "can't abut or partially overlap
+   between subcells" wherever the script put an mcon of its own on a
+   generated contact column. Fix: the script connects only to the metal 1
+   that the generator already draws over every contact.
+
+HVI of the ring disagreed with the devices'
+   Seen: twelve CIF warnings while writing the GDS, where the thick-oxide
+   layer of the guard ring came within its merging distance of the dummy
+   slots' own. Fix: the ring is drawn 1.6 um out from the slots.
+
+Devices farther than 15 um from a tap
+   Seen: 80 LU.2 errors in Magic's full rules, in the middle rows. Fix: tap
+   strips between the rows, which cost 1.6 um of row pitch.
+
+sum shorted to vdd
+   Seen: the first ``signoff extract`` reported the ports sum and vdd
+   shorted. Cause: the vdd strap up the side of the drivers touched the end
+   of the sum line. Fix: the strap moved 0.5 um out.
+
+Gaps in the thick-oxide layer
+   Seen: KLayout's hvi.2a (spacing 0.7 um) failed 108 times between units
+   and their cascodes. Cause: Magic derives HVI in each generated cell, so
+   siblings 0.5 um apart kept separate shapes. The script now writes a flat copy of the
+   block, after which 270 failures remained, each a cascode's corner 0.23 um
+   of HVI away from the next column's unit, which the merging of a flat copy
+   does not close diagonally. Fix: the slot pitch grew from 5.67 to 6.17 um.

@@ -483,27 +483,28 @@ if {[catch {
     pin vdd 9 m2 [expr {$vdd_x - 0.15}] [expr {$vdd_rail + 0.5}] [expr {$vdd_x + 0.15}] [expr {$vdd_rail + 1.0}]
     pin vss 10 m2 [expr {$ring_x0 + 0.5}] [expr {$vss_dy - 0.15}] [expr {$ring_x0 + 1.0}] [expr {$vss_dy + 0.15}]
 
-    # Check the drawing
+    # Check the drawing with Magic's full rules
     drc on
     drc style drc(full)
     select top cell
     drc check
     drc catchup
     select top cell
-    set report [drc listall why]
     set errors 0
-    foreach {why boxes} $report {
+    foreach {why boxes} [drc listall why] {
         incr errors [llength $boxes]
-        puts "  $why: [llength $boxes]"
-        foreach b [lrange $boxes 0 5] { puts "     [lmap v $b {expr {$v * 0.005}}]" }
+        set first [lmap value [lindex $boxes 0] {expr {$value * 0.005}}]
+        puts "dac_array: [llength $boxes] of '$why', first at $first um"
     }
-    puts "dac_array: $errors DRC errors"
+    if {$errors > 0} {
+        error "$errors DRC errors"
+    }
     lassign [box values] x0 y0 x1 y1
-    puts [format "dac_array: %.2f by %.2f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+    puts [format "dac_array: no DRC error, %.2f by %.2f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
 
     # Write a flat copy
-    # The thick-oxide layer is derived per cell, so siblings closer than its
-    # spacing rule would keep separate HVI shapes; flat, they merge.
+    # Magic derives the thick-oxide layer cell by cell, so siblings closer than
+    # its spacing rule keep separate HVI shapes. A flat copy merges them.
     cellname rename $top ${top}_placed
     flatten $top
     load $top
