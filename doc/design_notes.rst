@@ -278,9 +278,23 @@ Comparator wells on signal nodes had no junction
    substrate in the schematic, so those nodes missed its capacitance and
    leakage. Fix: a pd2nw diode from vss to each of the three wells, its area
    folded into an equivalent perimeter as for the level shifters' p-wells.
-   With them comparator_tb still decides all six slots right, with a
-   zero-input drift of -0.64, -1.51 and +2.54 mV and a strobe-to-output delay
-   of 9.9, 11.1 and 8.9 ns (typ, slow, fast, schematic).
+   With them and the tail's off switch below, comparator_tb still decides all
+   six slots right, with a zero-input drift of -0.64, -1.51 and +2.54 mV and a
+   strobe-to-output delay of 9.9, 11.1 and 8.9 ns (typ, slow, fast,
+   schematic).
+
+Tail well forward at power-down
+   Seen: with the well diodes in, the stress bench (typ, 13.4 V, extracted DAC
+   array) stopped at 938.5 us, in the supply's ramp down, with a collapsed
+   timestep at the tail well's diode. comparator_ramp_tb repeats it at 79.9 us
+   with tail at -0.26 V, and the diode stalls there with its drawn area too.
+   Cause: while cal is low nothing holds tail, and the falling vr1 pulls it
+   below vss through xsrct; without the diode it reached -0.79 V in the same
+   testbench. Fix: an off switch (0.42/0.5 on calb) holds tail at vss while cal
+   is low, as the block's other off switches hold xs and vcm. comparator_ramp_tb
+   (up over 100 us, down over 100 us) now takes tail no lower than -0.063,
+   -0.088 and -0.041 V (typ, slow, fast, schematic), and the stress bench at
+   typ finishes with a peak of 5.4962 V.
 
 Integration and logic
 ---------------------

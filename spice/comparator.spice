@@ -50,6 +50,7 @@ xpredum x preb x vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * amplify x against vcm
 xsrct tail pg vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 20 uA tail
+xofftail tail calb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail and its well with cal low
 xinp pa xs tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ thick-oxide input pair, L=1 for offset
 xinm pb vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xlda pa pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
