@@ -452,7 +452,10 @@ nets carry the schematic's names (tail1 to tail31, bit, dn and dp), which
 the stress probes use. The block measures 67.4 by 113.4 um (7652 um2 as
 signoff measures it). The extracted netlist holds every unit and cascode as
 its own device, so each draws its own mismatch, and the dummies with all
-their terminals on vss.
+their terminals on vss. Its wiring adds 359 fF in all, of which sum carries
+12 fF and the bit nets 18, 31, 33, 37 and 66 fF (bit 0 to bit 4), where the
+schematic had estimated 30 fF and 5, 5, 20, 40 and 80 fF. The largest
+coupling between two bit nets is 6.5 fF, from bit 0 to bit 1.
 
 The runs below are on the extracted layout. signoff/dac_array.toml judges
 the block alone with its units bench (benches/dac_array/inl.spice), the sum
@@ -484,6 +487,12 @@ a bench source.
      - 0.0021 %
      - ``signoff sim signoff/stimulator.toml compliance``, extracted DAC
        array
+   * - channel peak stress at 13.4 V, typ, slow and fast
+     - 5.4962, 5.6196 (the short's ms3, still open) and 5.4330 V
+     - ``signoff sim signoff/stimulator.toml stress``, extracted DAC array
+   * - largest voltage on a 1.8 V device, typ, slow and fast
+     - 1.8718, 1.7199 and 2.0621 V, all on the DAC's bit buffers
+     - the same runs
 
 Contacts painted over the generated ones
    Seen: Magic's DRC reported that a layer "can't abut or partially overlap
