@@ -50,6 +50,7 @@ xpredum x preb x vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * amplify x against vcm
 xsrct tail pg vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 20 uA tail
+xofftail tail calb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail and its well with cal low
 xinp pa xs tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ thick-oxide input pair, L=1 for offset
 xinm pb vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xlda pa pa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,6 +89,13 @@ xoutn out latm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xoutp out latm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdumn outx latp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdump outx latp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* model the n-wells that sit on signal nodes
+* Each well area is folded into an equivalent perimeter (area=1e-12), because the
+* kit diode's series resistance scales as 1/area and at the drawn area is nearly zero.
+xnwvm vss vm sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=29 $ xmpr, 33 um2, 23 um
+xnwvcm vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=58 $ xmpf, 104 um2, 42 um
+xnwtail vss tail sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=52 $ xinp and xinm in one well, 88 um2, 38 um
 
 * add the estimated wire loads
 cw_x x vss 10f
