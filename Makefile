@@ -64,11 +64,15 @@ test: build
 check: test layout
 	tclsh scripts/signoff_all.tcl
 
-# The README's plot, from the stim bench at typ (needs gnuplot)
+# The plots in doc/plots: the stim bench at typ (needs gnuplot) and the layouts
 STIM_DATA := build/signoff/stimulator.sim.stim/spec/stim/typ/stim.dat
-plots:
+plots: layout
 	$(MAKE) sim BENCH=stim CORNER=typ SAMPLES=0
-	gnuplot -e "data='$(STIM_DATA)'; out='doc/plots/stim_typ.png'; label='stim bench, typ, schematic'" scripts/plot_stim.gp
+	gnuplot -e "data='$(STIM_DATA)'; out='doc/plots/stim_typ.png'; label='stim bench, typ, schematic with the drawn blocks extracted'" scripts/plot_stim.gp
+	for gds in $(LAYOUTS); do \
+	    klayout -zz -r scripts/layout_png.py -rd gds=$$gds -rd png=doc/plots/$$(basename $$gds .gds)_layout.png \
+	        -rd width=640 -rd height=640 || exit 1; \
+	done
 
 pending:
 	@cat signoff/pending

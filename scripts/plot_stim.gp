@@ -1,6 +1,5 @@
-# Electrode current and voltage over the stim bench, from its stim.dat
-# Usage: gnuplot -e "data='DIR/stim.dat'; out='doc/plots/stim_typ.png'; label='...'" scripts/plot_stim.gp
-if (!exists("data") || !exists("out")) { print "plot_stim: give data and out"; exit status 2 }
+# Stim bench plot
+if (!exists("data") || !exists("out")) { print "plot_stim: give data='DIR/stim.dat' and out='FILE.png' with gnuplot -e"; exit status 2 }
 if (!exists("label")) { label = "" }
 set terminal pngcairo size 720,420 font ",9"
 set output out
