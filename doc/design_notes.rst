@@ -49,7 +49,8 @@ Sink output resistance 0.86 MOhm and gain 0.6 % high
    Cause: cascodes at L = 0.5 um, whose DIBL put the master and output tails
    36 mV apart. Fix: cascodes 25/1.5 at 64 fingers each and vbcn raised to
    1.5 V. Rout is now 30 MOhm at 2 V and the gain error 0.04 %
-   (pmirror_compliance_tb, typ).
+   (pmirror_compliance_tb, typ). The redesign of the sink mirror below
+   replaced these cascodes.
 
 Source output resistance 6 MOhm at slow
    Cause: mirror L = 3 um and cascode L = 1 um. Fix: L = 5 um and L = 3 um,
@@ -59,6 +60,8 @@ nm floated to 6.3 V with enable low
    Cause: the master cascode is cut and leakage from the down path charges nm.
    Fix: a hold diode with an enb switch on nm (the sink mirror's enb port),
    which holds nm at 0.18 to 0.35 V (bias_enable_tb, all three corners).
+   After the redesign below it holds nm at 0.17 to 0.35 V (the same
+   testbench).
 
 Lower down-path PMOS at 5.56 V at the enable edge (fast)
    Cause: its source goes to vr1 + Vsg while nm still sits at 0 V. Fix: a wide
@@ -80,7 +83,195 @@ vbcn dip of 0.3 V at a trim step
    Cause: the pass and pull-down devices of a branch overlap while tN and tNb
    cross (sink_mirror_trimstep_tb). Fix: the pull-down lengthened to
    L = 2.5 um. The dip is now 0.18 to 0.21 V and a step settles in 0.6 to
-   0.75 us (the same testbench, all three corners).
+   0.75 us (the same testbench, all three corners). After the redesign below
+   the dip is 0.13 to 0.22 V and a step settles in 0.43 to 0.54 us.
+
+Sink mirror in weak inversion, with 77 % of the gate area
+   Seen: the sink mirror held 1,084 mirror and cascode fingers of 25/1.5 um,
+   40,646 um2 of gate (W x L summed), 77 % of the 52,607 um2 summed over
+   spice/, while pmirror does its own 4x job in 7,800 um2. A finger carried
+   0.62 uA at full scale, deep in weak inversion, where current matching is
+   worst for the area, and the mirror put about 120 pF on nm. Cause: every
+   branch was built of a finger sized for the smallest one. Fix: one 9/4.5
+   unit for every current-setting device, each its own instance, at 4.96 uA
+   at full scale. The master has 25 units, the base output 91.875, and t5 to
+   t2 have 8, 4, 2 and 1. A branch below one unit (t1, t0, the half step and
+   the base's last 7/8) is a stack of 2, 4 or 8 units in series on nm, which
+   keeps one model bin and one geometry. The cascodes are 9/1.5 fingers at
+   two units each, since they set no ratio. The block now has 7,418 um2 of
+   gate in 245 devices, 229 of them mirror and cascode fingers. The figures
+   below are from the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow
+        - fast
+        - Testbench or bench
+      * - current of a unit at full scale, code 1 (uA)
+        - 4.947, 0.160
+        - 4.945, 0.160
+        - 4.948, 0.160
+        - sink_mirror_codes_tb
+      * - gm/Id of a unit at full scale, code 1 (1/V)
+        - 8.06, 17.7
+        - 8.92, 20.1
+        - 7.19, 15.4
+        - sink_mirror_codes_tb
+      * - gain at mid-code with the half step on
+        - 3.9945
+        - 3.9939
+        - 3.9951
+        - sink_mirror_trim_tb
+      * - tail above the unit's saturation voltage, x = 2.0 V (V)
+        - 0.227
+        - 0.208
+        - 0.253
+        - sink_mirror_trim_tb
+      * - output resistance at x = 2.0 V and 1.0 V (MOhm)
+        - 23.8, 6.2
+        - 22.4, 6.6
+        - 25.2, 5.5
+        - pmirror_compliance_tb
+      * - output change from x = 1.0 V to 3.0 V (%)
+        - 0.030
+        - 0.034
+        - 0.027
+        - pmirror_compliance_tb
+      * - sink current at code 31, before calibration, against the source (%)
+        - -0.14
+        - -0.15
+        - -0.12
+        - sink_mirror_codes_tb
+      * - sink INL over the codes (LSB)
+        - 0.0026
+        - 0.0021
+        - 0.0034
+        - sink_mirror_codes_tb
+
+   By a fit of the EKV interpolation to a DC sweep of one unit (a folder run
+   at typ, nUt = 49.5 mV and Ispec = 0.60 uA a square), the inversion
+   coefficient of a unit is 4.1 at full scale and 0.13 at code 1, against
+   0.06 and 0.002 for the old finger, so the mirror now works in moderate
+   inversion at full scale. The gm/Id of 8.06 /V is 46 % of its
+   weak-inversion plateau of 17.7 /V.
+
+Stacks below one unit short of their weight
+   Seen: t1 gave 0.4498 % of the output instead of 0.5 %, t0 0.2105 % and the
+   half step 0.1016 % (sink_mirror_trim_tb, typ), and slow and fast differ by
+   less than 0.006 %. The trim code then has a DNL of 0.36 to 0.40 LSB (the
+   same testbench, all three corners). Cause: the upper units of a stack sit
+   with their source above the substrate, and in the kit's model their body
+   effect costs more current than one device of n times the length would
+   lose. A folder run at typ gave 0.447 of a unit for a stack of two and
+   0.496 for one 9/9 device. Fix: none. The largest error at nominal
+   matching, 0.053 % of the output (t1, slow), is under half the 0.125 %
+   budget of a step. A unit of half the current (50 in the master) would halve
+   these errors, at the cost of 276 mirror fingers in place of 159.
+
+Trim step mismatch testbench ran 10 samples and left out the half step
+   Seen: sink_mirror_trimmc_tb printed the errors of t0 to t5 only, over 10
+   samples. Fix: 20 samples, the half step's error as well, and the largest
+   of all. Over 20 samples at typ the largest error is 0.064 % of the output
+   (t5), against the 0.125 % budget, and the trim DNL reaches 0.66 LSB.
+
+Sink mirror layout
+------------------
+
+The sink mirror is drawn by layout/sink_mirror.tcl, which ``make layout``
+runs in Magic to write build/layout/sink_mirror.gds. The script generates four
+devices with the kit's g5v0d10v5 NMOS generator (the 9/4.5 unit, the 9/1.5
+cascode, the 1.5/0.5 trim switch and the 1.5/2.5 pull-down), places copies of
+them, and draws every wire itself in m1, m2 and m3. It stops with a non-zero
+status on any error, and also when a generated device's outline differs from
+the one that its wiring assumes.
+
+The 159 units fill an array of 11 rows of 15 places inside a ring of dummies,
+whose terminals are all tied to vss. The six spare places at row ends are
+dummies too, 62 in all. The one-unit branch t2 sits at the centre, with an odd
+unit of the master and of the base on either side. Every other unit has its
+twin at the point opposite the centre, and the pairs are dealt from the centre
+outwards to the branch furthest behind its count, so the centroid of every
+branch but the stacks lies at the centre (the master's 0.04 of a pitch from
+it). The stacks fill the rows above and below the centre, each opposite a
+stack of the same length. Each row carries an m2 track for vss and for every
+tail, its gates are joined on their top pads, and m3 buses at the left gather
+both. Two rows of cascodes lie above the array, then a channel that brings
+each trim cascode gate from its switch pair, then the row of switches, whose
+gate stubs carry the port labels. Every body is at vss, so the block needs no
+well and no deep n-well. A tap ring surrounds it, and tap strips run between
+the array's columns every three columns and between the cascode rows.
+
+Magic writes each generated finger as a device of its own, so the extracted
+netlist keeps all 307 devices apart (no parallel fingers merged into one
+device with m), and each unit draws its own mismatch as in the schematic. Over
+20 samples at typ the spread of the t5 step is 0.033 % on the extracted
+netlist and 0.027 % on the schematic, and that of t4 0.023 % and 0.018 %,
+which agree within what 20 samples can resolve (``signoff sim
+signoff/sink_mirror.toml trim --corner typ --samples 20``, with and without
+``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+     - Run
+   * - size
+     - 132.2 x 168.9 um, area figure 22,435 um2
+     - ``make layout``, ``signoff run signoff/sink_mirror.toml``
+   * - DRC (kit's KLayout deck and Magic's full rules)
+     - no error
+     - ``signoff run signoff/sink_mirror.toml``
+   * - LVS
+     - 245 devices and 20 ports match
+     - the same
+   * - extraction (capacitance only)
+     - 2,652 fF of wiring, 743 fF of it on nm and 149 fF on x
+     - the same
+   * - gain at mid-code with the half step on, extracted
+     - 3.9937 to 3.9947 over the three corners
+     - the same (benches/sink_mirror/trim.spice)
+   * - largest trim step error over 20 samples at typ, extracted
+     - 0.071 % of the output, against 0.125 %
+     - the same
+   * - planted fault: the t0 cascode drawn on the half step's tail
+     - caught by LVS
+     - the same
+
+First run stopped inside the device generator
+   Seen: ``can't use non-numeric string as operand of "*"`` from the
+   generator. Cause: the script defined its own procedure named snap, which
+   hid Magic's snap command that the generator calls. Fix: the procedure is
+   named on_grid.
+
+Vias short of their metal overlap
+   Seen: 2,484 via.5a and 44 met2.5 errors in Magic's check in the script.
+   Cause: a 0.3 um via1 landing on a 0.23 um contact strip, and gate vias whose
+   m2 ended at the via, left no metal beyond the via in either direction.
+   Fix: each via's metals reach 0.06 um further along their own wire.
+
+Diffusion more than 15 um from a tap
+   Seen: 522 LU.2 errors from Magic's full rules on the written GDS, with the
+   tap ring alone. Fix: tap strips between the array's columns and between the
+   cascode rows, and the column pitch widened from 6.2 to 6.4 um so that a
+   strip keeps 0.38 um from the diffusion on both sides. The widened gaps also
+   keep the thick-oxide marker of neighbouring units 0.75 um apart.
+
+Tap contacts at the strip ends
+   Seen: 96 li.5 and 24 licon.7 errors in Magic's check in the script. Cause:
+   the contacts ran to 0.04 um from the ends of the tap strips, with local
+   interconnect no wider than the contacts. Fix: local interconnect over the
+   whole tap, and the contacts 0.2 um short of each end.
+
+LVS refused the schematic
+   Seen: ``the schematic holds ideal elements, which can't be drawn`` for the
+   wire loads cw_nm, cw_x, cw_vbcn, cw_tailm and cw_tailb. Fix: the estimated
+   wire loads were removed, since the extracted netlist carries the drawn
+   ones. Then ``the port enb has no label``: the switch list gave the hold
+   switch's gate stub a wrong name. Fix: the stub is labelled enb.
 
 Output stacks
 -------------

@@ -96,6 +96,7 @@ xsink nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sin
 
 .control
 set num_threads=1
+save all @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[gm]
 echo "sink_mirror_codes_tb: DC sweep of the code from 31 down to 0"
 dc vcode 31 0 -1
 let isrc = i(vpsrc)
@@ -155,6 +156,12 @@ let vdd_code0_ua = ivdd[31]*1e6
 let nm_code31_v = vnm[0]
 let pm_code31_v = vpm[0]
 let pcopy_code31_v = vpcopy[0]
+let unitid = @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[id]
+let unitgm = @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let unit_code31_ua = 1e6*unitid[0]
+let unit_code1_ua = 1e6*unitid[30]
+let unit_gm_id_code31 = unitgm[0]/unitid[0]
+let unit_gm_id_code1 = unitgm[30]/unitid[30]
 echo "psrc_code31_ua = $&psrc_code31_ua"
 echo "psrc_code4_ua = $&psrc_code4_ua"
 echo "psrc_code0_ua = $&psrc_code0_ua"
@@ -184,5 +191,9 @@ echo "vdd_code0_ua = $&vdd_code0_ua"
 echo "nm_code31_v = $&nm_code31_v"
 echo "pm_code31_v = $&pm_code31_v"
 echo "pcopy_code31_v = $&pcopy_code31_v"
+echo "unit_code31_ua = $&unit_code31_ua"
+echo "unit_code1_ua = $&unit_code1_ua"
+echo "unit_gm_id_code31 = $&unit_gm_id_code31"
+echo "unit_gm_id_code1 = $&unit_gm_id_code1"
 .endc
 .end

@@ -96,13 +96,26 @@ xsink nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sin
 
 .control
 set num_threads=1
+save all @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xsink.xbasecasc0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let ihalfoff = vector(1)
 echo "sink_mirror_trim_tb: half step off at mid-code"
 alter vhalf dc = 0
 op
 let ihalfoff[0] = -i(vx)
-echo "sink_mirror_trim_tb: DC sweep of the trim code 0 to 63 with the half step on"
+echo "sink_mirror_trim_tb: operating point of a base unit and its cascode at mid-code"
 alter vhalf dc = 1
+op
+let unit_ua = 1e6*@m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[id]
+let unit_gm_id = @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[id]
+let tail_v = v(xsink.tailb)
+let unit_margin_v = tail_v - @m.xsink.xbase0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let cascode_margin_v = v(x) - tail_v - @m.xsink.xbasecasc0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+echo "unit_ua = $&unit_ua"
+echo "unit_gm_id = $&unit_gm_id"
+echo "tail_v = $&tail_v"
+echo "unit_margin_v = $&unit_margin_v"
+echo "cascode_margin_v = $&cascode_margin_v"
+echo "sink_mirror_trim_tb: DC sweep of the trim code 0 to 63 with the half step on"
 dc vtrim 0 63 1
 let isink = -i(vx)
 let isrc = i(vpsrc)

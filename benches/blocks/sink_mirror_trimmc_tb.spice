@@ -99,16 +99,24 @@ xsink nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sin
 
 .control
 set num_threads=1
-let nsamples = 10
-let errmax = 0*vector(6)
+let nsamples = 20
+let errmax = 0*vector(7)
 let dnlmax = 0*vector(2)
+let ihalfoff = vector(2)
+let errors = vector(7)
 let seed = 1
 while seed <= nsamples
   setseed $&seed
   reset
+  echo "sink_mirror_trimmc_tb: sample $&seed, half step off at mid-code"
+  alter vhalf dc = 0
+  op
+  let ihalfoff[0] = -i(vx)
+  alter vhalf dc = 1
   dc vtrim 0 63 1
   let isink = -i(vx)
   let imid = isink[32]
+  let eh = 100*(imid - ihalfoff[0])/imid - 0.125
   let e0 = 100*(isink[1] - isink[0])/imid - 0.25
   let e1 = 100*(isink[2] - isink[0])/imid - 0.5
   let e2 = 100*(isink[4] - isink[0])/imid - 1
@@ -123,43 +131,45 @@ while seed <= nsamples
     let j = j + 1
   end
   let d = maximum(abs(dnl))
-  if abs(e0) > errmax[0]
-    let errmax[0] = abs(e0)
-  end
-  if abs(e1) > errmax[1]
-    let errmax[1] = abs(e1)
-  end
-  if abs(e2) > errmax[2]
-    let errmax[2] = abs(e2)
-  end
-  if abs(e3) > errmax[3]
-    let errmax[3] = abs(e3)
-  end
-  if abs(e4) > errmax[4]
-    let errmax[4] = abs(e4)
-  end
-  if abs(e5) > errmax[5]
-    let errmax[5] = abs(e5)
+
+  * Keep the largest magnitude of each error
+  let errors[0] = abs(e0)
+  let errors[1] = abs(e1)
+  let errors[2] = abs(e2)
+  let errors[3] = abs(e3)
+  let errors[4] = abs(e4)
+  let errors[5] = abs(e5)
+  let errors[6] = abs(eh)
+  let k = 0
+  while k < 7
+    if errors[k] > errmax[k]
+      let errmax[k] = errors[k]
+    end
+    let k = k + 1
   end
   if d > dnlmax[0]
     let dnlmax[0] = d
   end
-  echo "sample $&seed: t0..t5 step errors in % of output = $&e0 $&e1 $&e2 $&e3 $&e4 $&e5, trim_dnl_lsb = $&d"
+  echo "sample $&seed: th t0..t5 step errors in % of output = $&eh $&e0 $&e1 $&e2 $&e3 $&e4 $&e5, trim_dnl_lsb = $&d"
   let seed = seed + 1
 end
+let err_th_max_pct = errmax[6]
 let err_t0_max_pct = errmax[0]
 let err_t1_max_pct = errmax[1]
 let err_t2_max_pct = errmax[2]
 let err_t3_max_pct = errmax[3]
 let err_t4_max_pct = errmax[4]
 let err_t5_max_pct = errmax[5]
+let err_step_max_pct = maximum(errmax)
 let trim_dnl_max_lsb = dnlmax[0]
+echo "err_th_max_pct = $&err_th_max_pct"
 echo "err_t0_max_pct = $&err_t0_max_pct"
 echo "err_t1_max_pct = $&err_t1_max_pct"
 echo "err_t2_max_pct = $&err_t2_max_pct"
 echo "err_t3_max_pct = $&err_t3_max_pct"
 echo "err_t4_max_pct = $&err_t4_max_pct"
 echo "err_t5_max_pct = $&err_t5_max_pct"
+echo "err_step_max_pct = $&err_step_max_pct"
 echo "trim_dnl_max_lsb = $&trim_dnl_max_lsb"
 .endc
 .end
