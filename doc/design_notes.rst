@@ -99,8 +99,9 @@ Sink mirror in weak inversion, with 77 % of the gate area
    the base's last 7/8) is a stack of 2, 4 or 8 units in series on nm, which
    keeps one model bin and one geometry. The cascodes are 9/1.5 fingers at
    two units each, since they set no ratio. The block now has 7,418 um2 of
-   gate in 245 devices, 229 of them mirror and cascode fingers. The figures
-   below are from the schematic.
+   gate in 245 devices, 229 of them mirror and cascode fingers, and the sum
+   over spice/ falls to about 19,380 um2. The figures below are from the
+   schematic.
 
    .. list-table::
       :header-rows: 1
@@ -158,6 +159,14 @@ Sink mirror in weak inversion, with 77 % of the gate area
    inversion at full scale. The gm/Id of 8.06 /V is 46 % of its
    weak-inversion plateau of 17.7 /V.
 
+   In the channel, with the extracted sink mirror, the stim bench gives a
+   charge mismatch after calibration of 0.0213 % at typ and 0.0052 to
+   0.3255 % over 20 samples, and the inl bench an INL of 0.0025 LSB at typ
+   and 0.042 to 0.122 LSB over 20 samples (``signoff sim
+   signoff/stimulator.toml stim`` and ``inl``). On the schematic the charge
+   mismatch is 0.0184 % at typ, 0.0081 % at slow and 0.0558 % at fast. The
+   compliance bench at slow gives 0.0016 % with the extracted sink mirror.
+
 Stacks below one unit short of their weight
    Seen: t1 gave 0.4498 % of the output instead of 0.5 %, t0 0.2105 % and the
    half step 0.1016 % (sink_mirror_trim_tb, typ), and slow and fast differ by
@@ -168,8 +177,15 @@ Stacks below one unit short of their weight
    lose. A folder run at typ gave 0.447 of a unit for a stack of two and
    0.496 for one 9/9 device. Fix: none. The largest error at nominal
    matching, 0.053 % of the output (t1, slow), is under half the 0.125 %
-   budget of a step. A unit of half the current (50 in the master) would halve
-   these errors, at the cost of 276 mirror fingers in place of 159.
+   budget of a step. The shortfall of t1 and t0 together widens every major
+   step of the code (3 to 4, 7 to 8, 15 to 16 and 31 to 32) by about 0.09 %
+   of the output, so a search that ends at code 31 leaves up to about 0.3 %.
+   Over 20 samples the charge mismatch after calibration reaches 0.33 % in
+   such a sample (stim bench, typ, extracted sink mirror), against 0.14 % with
+   the old mirror and the 1 % limit. A unit of half the current (50 in the
+   master) would halve the shortfall at the cost of 276 mirror fingers in
+   place of 159, and a stack of 16 beside the stacks of t1 and t0 would cancel
+   most of it. Neither was done.
 
 Trim step mismatch testbench ran 10 samples and left out the half step
    Seen: sink_mirror_trimmc_tb printed the errors of t0 to t5 only, over 10
@@ -211,7 +227,9 @@ device with m), and each unit draws its own mismatch as in the schematic. Over
 netlist and 0.027 % on the schematic, and that of t4 0.023 % and 0.018 %,
 which agree within what 20 samples can resolve (``signoff sim
 signoff/sink_mirror.toml trim --corner typ --samples 20``, with and without
-``--schematic``).
+``--schematic``). The extracted netlist keeps the schematic's net names, so
+the stress probes still find the block's inner nets: the stress bench ran on
+it without an error and gave 5.4488 V at typ (13.4 V).
 
 .. list-table::
    :header-rows: 1

@@ -187,7 +187,8 @@ if {[catch {
     make_device sink_mirror_pulldown $pulldown_w $pulldown_l
     puts "sink_mirror.tcl: devices generated"
 
-    # Pitches keep the thick-oxide marker of neighbours 0.7 um apart
+    # Pitches keep neighbouring thick-oxide markers at least 0.7 um apart and
+    # leave room for a tap strip between columns
     set pitch_x 6.4
     set pitch_y 10.1
     set cascode_pitch 3.15
@@ -199,12 +200,14 @@ if {[catch {
     set tracks {vss -4.0 tailm -3.2 tailb -2.4 tailt5 -1.6 tailt4 -0.8 tailt3 0.0
                 tailt2 0.8 tailt1 1.6 tailt0 2.4 tailth 3.2}
 
-    # Set the m3 buses to the left of the array, innermost first
-    set buses {tailth tailt0 tailt1 tailt2 tailt3 tailt4 tailt5 tailb tailm nm vbcn vss}
+    # Size the array, with its origin at the centre of the lower-left dummy
     set rows 11
     set columns 15
     set origin_x 20.0
     set origin_y 6.0
+
+    # Set the m3 buses to the left of the array, innermost first
+    set buses {tailth tailt0 tailt1 tailt2 tailt3 tailt4 tailt5 tailb tailm nm vbcn vss}
     set bus_x {}
     set innermost [expr {$origin_x - $unit_l / 2.0 - 0.475 - 1.5}]
     for {set index 0} {$index < [llength $buses]} {incr index} {
@@ -358,8 +361,8 @@ if {[catch {
     puts "sink_mirror.tcl: $units mirror units and $dummies dummies placed"
 
     # Place the two cascode rows above the array
-    # Row a holds base cascodes; row b the rest, with the gates of the trim
-    # cascodes in segments of their own.
+    # Row a holds base cascodes and row b the rest, where the gates of each
+    # trim bit's cascodes form a segment of their own.
     puts "sink_mirror.tcl: placing the cascodes"
     set cascode_tracks {x -4.0 nm -3.2 tailb -2.4 tailm -1.6 tailt5 -0.8 tailt4 0.0
                         tailt3 0.8 tailt2 1.6 tailt1 2.4 tailt0 3.2 tailth 4.0}
@@ -403,7 +406,7 @@ if {[catch {
                 }
             }
 
-            # Close a gate segment where the gate net changes
+            # Start a gate segment where the gate net changes
             if {$gate ne $previous} {
                 set segment_start $x
                 set previous $gate
@@ -444,13 +447,13 @@ if {[catch {
     set port_y [expr {$switch_y + 3.5}]
     set switch_half [pad_half $switch_l]
     set pair_x $origin_x
-    set pairs {
+    set switch_pairs {
         hold  nm enb
         gt5 t5 t5b  gt4 t4 t4b  gt3 t3 t3b  gt2 t2 t2b
         gt1 t1 t1b  gt0 t0 t0b  gth th thb
     }
     set last_x $pair_x
-    foreach {node first_gate second_gate} $pairs {
+    foreach {node first_gate second_gate} $switch_pairs {
         set first_x $pair_x
         set second_x [expr {$pair_x + 3.2}]
         put_device sink_mirror_switch ${node}_first $first_x $switch_y
@@ -564,22 +567,28 @@ if {[catch {
         pin_label $net m3 [dict get $bus_x $net] $label_y
     }
     pin_label x m3 $x_bus [expr {$row_a_y + 1.0}]
+
+    # Label vr1 on a piece of its own, since no device of the block uses it
     draw m2 [expr {$row_end + 2.0}] [expr {$port_y - 1.0}] [expr {$row_end + 3.0}] $port_y
     pin_label vr1 m2 [expr {$row_end + 2.5}] [expr {$port_y - 0.5}]
+
+    # Check the rules in Magic, then write the GDS
+    puts "sink_mirror.tcl: checking design rules"
+    select top cell
+    drc check
+    drc catchup
+    puts "sink_mirror.tcl: Magic design rule errors: [drc listall count total]"
+    set scale [cif scale out]
+    puts [format "sink_mirror.tcl: %.2f x %.2f um" [expr {[box width] * $scale}] [expr {[box height] * $scale}]]
+    file mkdir [file dirname $output]
+    file delete $output
+    gds write $output
+    if {![file exists $output] || [file size $output] == 0} {
+        fail "no GDS was written to $output"
+    }
+    puts "sink_mirror.tcl: wrote $output"
 
 } message]} {
     fail $message
 }
-
-# Check and write
-puts "sink_mirror.tcl: checking design rules"
-select top cell
-drc check
-drc catchup
-puts "sink_mirror.tcl: Magic design rule errors: [drc listall count total]"
-set scale [cif scale out]
-puts [format "sink_mirror.tcl: %.2f x %.2f um" [expr {[box width] * $scale}] [expr {[box height] * $scale}]]
-file mkdir [file dirname $output]
-gds write $output
-puts "sink_mirror.tcl: wrote $output"
 quit -noprompt
