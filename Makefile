@@ -4,11 +4,12 @@ CONFIG  ?= signoff/stimulator.toml
 BENCH   ?= stim
 CORNER  ?= typ
 SAMPLES ?= 0
-DECK    ?= benches/blocks/smoke.spice
 
 RTL    := rtl/reset_sync.sv rtl/cal_fsm.sv rtl/phase_seq.sv rtl/stim_ctrl.sv
 COSIM  := build/cosim/stim_cosim.vvp
 PROBES := build/stress/probes.spice
+PROBED := $(patsubst benches/blocks/%.spice,build/blocks/%.probes.spice,\
+	$(shell grep -l 'build/blocks/.*probes.spice' benches/blocks/*.spice))
 CELLS  := $(filter-out spice/channel.spice spice/logic.spice,$(wildcard spice/*.spice))
 
 export PDK_ROOT ?= /opt/pdk
@@ -24,7 +25,7 @@ help:
 	@echo "make check    the project's tests, the layouts, then signoff run on every configuration in signoff/"
 	@echo "make test     the project's tests alone"
 	@echo "make layout   the drawn blocks, from layout/*.tcl to build/layout/*.gds"
-	@echo "make block    one block testbench (DECK=benches/blocks/NAME_tb.spice CORNER=typ|slow|fast)"
+	@echo "make block    one block testbench or a crossing (BENCH=NAME_tb CORNER=typ|slow|fast|fast_low_supply|fast_rc_high|slow_rc_low)"
 	@echo "make plots    the plots in doc/plots"
 	@echo "make pending  the open items"
 	@echo "make clean    remove build/"
@@ -40,6 +41,11 @@ $(PROBES): scripts/stress_probes.tcl spice/channel.spice spice/logic.spice $(CEL
 	@mkdir -p $(dir $@)
 	tclsh scripts/stress_probes.tcl $@ channel xchannel spice/channel.spice spice/logic.spice $(CELLS)
 
+# Stress probes of the block testbenches that include them
+$(PROBED): build/blocks/%.probes.spice: benches/blocks/%.spice scripts/stress_probes.tcl $(CELLS)
+	@mkdir -p $(dir $@)
+	tclsh scripts/stress_probes.tcl $@ - "" $< $(CELLS)
+
 # Drawn blocks, each written by its Magic script to build/layout/CELL.gds
 layout: $(LAYOUTS)
 
@@ -52,9 +58,9 @@ sim: $(COSIM) layout $(if $(filter stress,$(BENCH)),$(PROBES))
 	@echo "sim: $(BENCH) at $(CORNER) through signoff sim, which prints nothing until the bench ends (stim takes about 3 minutes)"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-# A block testbench outside the sign-off
-block:
-	tclsh scripts/blockbench.tcl $(DECK) $(CORNER)
+# One block testbench, or a channel bench at a crossing corner, outside CI
+block: $(COSIM) layout $(PROBES) $(PROBED)
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # The project's own tests
 test: build

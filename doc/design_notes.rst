@@ -8,8 +8,12 @@ figure before a fix shows the failure, one after it the state after that fix.
 The runs were made on 2026-12-20 and 2026-12-21, in three ways, and each figure
 names its testbench or bench and its corner:
 
-- a block testbench NAME_tb, run by ``make block DECK=benches/blocks/NAME_tb.spice
-  CORNER=...`` (scripts/blockbench.tcl);
+- a block testbench NAME_tb, run by the project's former block runner
+  (``make block DECK=benches/blocks/NAME_tb.spice CORNER=...``, which took the
+  kit's typical resistors and capacitors at every corner) for every figure
+  that does not say otherwise, or through ``signoff sim benches/blocks.toml
+  NAME_tb --corner ...`` (``make block BENCH=NAME_tb CORNER=...``), which takes
+  each corner's own, where the figure says so;
 - a channel bench (stim, stress, compliance, inl), run by ``signoff sim
   signoff/stimulator.toml BENCH --corner ... --samples 0``;
 - a folder run: a copy of such a sign-off run folder, run by ``ngspice -b

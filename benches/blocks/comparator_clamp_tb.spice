@@ -65,5 +65,5 @@ let x_leak_cal_low_2v_na = i_leak_2v*1e9
 let x_leak_cal_low_vr1_na = i_leak_vr1*1e9
 print x_leak_cal_low_0v2_na x_leak_cal_low_2v_na x_leak_cal_low_vr1_na
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/comparator_clamp_tb.probes.spice
 .end

@@ -75,5 +75,5 @@ let vcm_error_300ns_m50_mv = (vcm_m_300-vcm_m_end)*1e3
 print vcm_idle_v vcm_shift_p50_mv vcm_shift_m50_mv x_minus_vcm_p50_mv x_minus_vcm_m50_mv
 print vcm_error_100ns_p50_mv vcm_error_300ns_p50_mv vcm_error_100ns_m50_mv vcm_error_300ns_m50_mv
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/comparator_preset_tb.probes.spice
 .end

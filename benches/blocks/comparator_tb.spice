@@ -117,5 +117,5 @@ let ib_cal_high_ua = i_ib_on*1e6
 print supply_vr1_cal_low_na supply_vdd_cal_low_na ib_cal_low_na
 print supply_vr1_cal_high_ua supply_vdd_cal_high_ua ib_cal_high_ua v_ib_on v_vcm_on
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/comparator_tb.probes.spice
 .end
