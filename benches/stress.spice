@@ -60,6 +60,10 @@ velectrode electrode_on 0 pwl(0 0 226u 0 226.1u 1 480u 1 480.1u 0)
 * four times the Newton iterations
 .option abstol=1e-11
 
+* Run at a gmin of 1e-15, a thousandth of the default, so that a node held only by
+* gmin shows up in the peak
+.option gmin=1e-15
+
 .control
 set num_threads=1
 tran 0.4u 980u 0 0.4u

@@ -220,6 +220,151 @@ Short ms2 at 5.82 V at slow when the short closes on an open WE near 0 V
    body), 5.4994 V at typ and 5.4311 V at fast. Still open, and listed in
    signoff/pending.
 
+WE-end gates rested where gmin put them
+   Seen: in stack_idle_tb on the design before this entry (typ, rails at
+   13.4 V, stacks off, WE at vret through 5 kOhm), the g3 nodes started 0.6 V
+   below vr1 and 0.6 V above vr2 were still about 3.2 V apart after 0.4 ms (source 4.23 and 7.41 V, sink
+   4.21 and 7.56 V, short 4.25 and 7.14 V), and with gmin at 1e-15 the
+   operating point failed. Cause: with WE at vret each of the fourteen
+   junctions of a divider string has about 0.16 V across it and carries
+   femtoamperes, so gmin and leakage set g3. Fix: each divider is a pair of
+   res_xhigh_po resistors, 49 MOhm in all, from WE to vret, with the
+   capacitor pair in the same ratio. The source and sink use g3 = vret +
+   0.4 (WE - vret), the short vret + (WE - vret) / 3 while open. A divider
+   holds g3 through 12 MOhm (11 MOhm in the short), 80 000 times the
+   conductance of gmin, carries no current at rest, and (WE - vret) / 49 MOhm
+   away from it, at most 137 nA at 13.4 V. In stack_idle_tb both gmin values
+   now give g3 = 6.700 V at rest in all three stacks, the two starting points
+   meet within 20 mV after 0.11 ms (short), 0.13 ms (source) and 0.21 ms
+   (sink) at typ, slow and fast, and g3 moves by less than 0.1 mV between
+   1 ms and 2 ms after a WE step to 10.17 V. The ratio does not depend on the
+   resistors' temperature coefficient, which this ngspice drops.
+
+   The three dividers load WE like one 16 MOhm resistor to vret. During
+   calibration, with WE near 1.5 V, they feed about 0.3 uA into the node, so
+   the trim ends about 0.06 % of full scale away from a zero-current result.
+   Between 1 kOhm and 5 kOhm they change the phase current by 0.02 %
+   (compliance bench, slow: 0.0234 % against 0.0019 % before). An open WE
+   relaxes towards vret with a time constant of about 80 us, so the stress
+   bench's open-electrode edges now start nearer vret than before.
+
+n-well junctions of the PMOS wells off the rails
+   Seen: the wells of the stack PMOS whose body is a stack node had no
+   junction to the substrate. The kit's combined library has no n-well to
+   substrate diode, so the deep n-well to substrate diode (ps2dn) stands in,
+   with the well's area folded into its perimeter as for the p-wells. Adding
+   them showed two faults. The divider and keeper strings hold their inner
+   wells on their own capacitance, so when n2 fell with an open WE, the
+   keeper string of the sink and of the short kept 7.1 V across its first
+   junction (folder run of the stress bench, ff, 0 C, 13.4 V, at 642 us). Fix:
+   each keeper stage has its gate on its upper node, so its lower node
+   follows a falling n2 through the channel.
+
+Source and sink WE-end gate clamps 5.55 V from vr2 on a fast WE fall
+   Seen: 5.548 V on the source's xclamphi at 729.9 us and 5.547 V on the
+   sink's at 115.9 us (folder run of the stress bench, ff, 0 C, 13.4 V), 5.540
+   V at slow, both where calibration starts with the electrode open and the
+   sink pulls WE from about 6.7 V to 0.1 V in about 8 ns. Cause: g3 rested at
+   (WE + vr1) / 2, 5.58 V, and the capacitor pair passes about 40 % of the
+   fall, so g3 went about 1 V below vr1 before the clamp to vr1 caught it.
+   Fix: g3 now rests at vret (entry above), and a fall from any settled WE to
+   either rail leaves it between vr1 and vr2 with a margin. The same edges now
+   give 5.327 V (ff, 0 C) and 5.273 V (ff, 85 C) on the source's xclamphi.
+
+Short ms2 and ms3 at 5.6 V when closing on an open WE near 0 V
+   Seen: 5.6186 V between gate and body of ms3 at 671.93 us and 5.603 V
+   across ms2 (folder run of the stress bench, slow, 13.4 V). Cause: the ms2
+   gate sat at vr1 in every state, so ms2 conducted only once ms1 had lifted
+   n1 to vr1 + |Vt|, 5.6 V at slow and cold, while ms3 held n2 at WE. No
+   ramp rate of g1 avoids that threshold. Fix: the ms2 gate g2 is switched.
+   Open, a weak PMOS holds it at vr1. Closed, a diode-connected PMOS holds it
+   one threshold below vr1 against a 1.5 uA sink from short_on, so ms2
+   conducts once n1 passes about vr1. A 0.2 pF capacitor from gsb moves g2 by
+   1.1 V within the gsb edge, ahead of g1, and 0.5 pF to vr1 absorbs the kick
+   from ms2 when an open WE swings n1 and n2 (without it g2 reached 5.50 V
+   above ground at 811.9 us, folder run, ff, 0 C). Closing at 13.4 V and slow
+   on WE at 0.28 V now gives 4.92 V on ms2 and 5.15 V between gate and body
+   of ms3, and closing on WE near vh 4.92 V between gate and source of ms2
+   (stack_short_close_tb, slow models, supply set to 13.4 V in a copy of the
+   run deck). In the stress bench the dividers lift the open WE to about
+   0.95 V before the short closes at 672 us, so the block testbench is the
+   case near 0 V. The sink adds 0.7 uA to the supply overhead (stim bench,
+   typ: 253.5 uA against 252.8 uA before these entries).
+
+Short opening pushed 1.7 pC into WE
+   Seen: 157 uA and 1.73 pC at 450.8 us, 1.1 us before the sink turns on
+   (stim bench, typ, code-4 cycle, i_we of stim.dat). Cause: opening drops
+   hp from vr2 to vr1, which moves g3 down by about 2.4 V, and xcouple passes
+   that step to WE. Fix: a 0.36 pF capacitor from WE to gsb, which rises by
+   vr2 - vr1 at the same edge. The pulse now carries 0.014 pC, with a peak of
+   73 uA of the other sign, because the two edges are not simultaneous.
+
+Current spikes at every phase onset
+   Seen: the electrode current at the onset peaks at 2.33 times the level at
+   code 31 and 14.0 times at code 4 in the cathodic phase, and at 2.08 and 6.8
+   times in the anodic phase; above the level it carries 47 and 37 pC in the
+   cathodic phase and 27 and 23 pC in the anodic phase (stim bench, typ,
+   i_we of stim.dat; 2.37, 15.8, 2.20 and 7.5 times on the design before
+   these entries). Cause: while its stack is off each mirror output sits in
+   deep triode (x at 0 V, psrc at vh) and must be brought into saturation
+   with charge taken from WE. In the sink, mn1 connects x to WE through the
+   stack, WE falls from 6.4 V to 1.7 V within 4 ns at code 4, x rises to 3.0
+   V, and the tail of the output devices kicks nm up by 0.11 V. In the
+   source, psrc falls from 12.8 to 9.6 V, the tail from 12.8 to 11.65 V, and
+   the output devices kick the mirror gate down by 0.31 V. The stack nodes
+   move the other way and lower the spikes. Attempt: 200 pF from the source
+   mirror gate to vh (folder run, typ) lowered the anodic code-4 charge from
+   23 to 17 pC only. Not fixed: to remove the charge, a mirror must stay in
+   saturation while its stack is off, which costs its full current for three
+   quarters of the cycle, or its gate must be switched instead of its output.
+   The sink's share follows the sink mirror's output capacitance.
+
+Stress bench with gmin at 1e-15
+   The stress bench now runs with ``.option gmin=1e-15``, a thousandth of
+   ngspice's default, so that a node that only gmin holds changes the peak.
+   The table gives the sign-off runs (``signoff sim signoff/stimulator.toml
+   stress --corner ...``, with ``--at temp=0`` for the two cold rows) and
+   folder runs of the same design with the default gmin, which also give the
+   instant of the peak. Every row is at 13.4 V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Process, temperature
+        - Peak, gmin 1e-15
+        - Peak, gmin 1e-12
+        - Device and terminals, instant
+        - Largest in the stacks
+      * - tt, 37 C (typ)
+        - 5.3123 V
+        - 5.3140 V
+        - xsht.xhpp, drain to source, 771.9 us
+        - the same
+      * - ss, 0 C (slow)
+        - 5.3917 V
+        - 5.3917 V
+        - xhvp.xlower, drain to source, 114.1 us
+        - 5.366 V, xsht.xhpp, 771.9 us
+      * - ff, 85 C (fast)
+        - 5.2878 V
+        - 5.2880 V
+        - xbias.xsinkcmp, drain to source, 111.9 us
+        - 5.273 V, xsrc.xclamphi, 729.9 us
+      * - tt, 0 C
+        - 5.3608 V
+        - 5.3606 V
+        - xsht.xhpp, drain to source, 771.9 us
+        - the same
+      * - ff, 0 C
+        - 5.3620 V
+        - 5.3620 V
+        - xsht.xhpp, drain to source, 771.9 us
+        - the same
+
+   The peak on xhpp is where the cathodic-first open cycle starts at 770 us:
+   the sink pulls WE from vret to 0 V within 10 ns, and the hold plate of the
+   short dips below vr1 before xhpn pulls it back.
+
 Level shifters and comparator
 -----------------------------
 
@@ -340,3 +485,25 @@ Compliance bench did not finish at typ
    point, so where it stalled is not known. On the design as committed it
    finishes in 50 s (0.0076 %), and in the CI run too. No fix was made for it:
    a recurrence fails the sign-off as a time-out.
+
+Bias, mirrors and level shifters
+--------------------------------
+
+n-well junctions of the cascode and crossing PMOS
+   The PMOS whose body is not on a rail now have their n-well to substrate
+   junctions: the cascode wells of pmirror (gate, tailsrc, tailcopy), both
+   wells of hv_cascode_p (pcopy, mid), and the crossing PMOS of ls_mid and
+   ls_top (mid, midb, top, topb). The deep n-well to substrate diode (ps2dn)
+   stands in, as in the stacks. pmirror and hv_cascode_p have no ground port,
+   so these diodes go to node 0.
+
+Upper down-path PMOS at 5.62 V at the enable edge
+   Seen: 5.617 V across xupper of hv_cascode_p at 114.02 us, once its wells
+   had their junctions (folder run of the stress bench, slow, 13.4 V, run to
+   130 us). Cause: with enable low, pcopy and mid float, and their wells hold
+   them near 7.3 V and 3.9 V as the supply ramps. At enable pcopy rises to
+   vr2 plus a threshold before xupper conducts, while mid stays low. Fix: a
+   junction keeper in each well holds pcopy above vr2 and mid above vr1, less
+   a junction, and 0.2 pF from pcopy to mid makes mid follow pcopy's edge.
+   The enable edge now gives 5.392 V on xlower (slow), as before the wells
+   were added.

@@ -29,9 +29,9 @@ xhvp pcopy nm vr1 vr2 hv_cascode_p
 xsmir nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sink_mirror
 
 * output stacks
-xsrc psrc we gsourceb vh vr2 vr1 vss stack_source
-xsnk x we gsink vh vr2 vr1 vss stack_sink
-xsht vret we gshort gshortb vh vr2 vr1 vss stack_short
+xsrc psrc we gsourceb vh vr2 vr1 vret vss stack_source
+xsnk x we gsink vh vr2 vr1 vret vss stack_sink
+xsht vret we gshort gshortb short_on vh vr2 vr1 vss stack_short
 
 * comparator with sense, clamp and preset
 xcmp x cal calb pre preb strobe comp ibcmp vr1 vdd vss comparator

@@ -56,6 +56,10 @@ xpwa node vr1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=76 $ 
 xpwb nodeb vr1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=76
 xpwm vr1 vr2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=166 $ 120 um2, 46 um
 
+* model the n-wells of the crossing PMOS, each tied to its source
+xnwmid vss mid sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=15 $ 4 x 3.1 um
+xnwmidb vss midb sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=15
+
 * add the estimated wire loads
 cw_inb inb vss 2f
 cw_lat lat vss 3f

@@ -79,6 +79,12 @@ xpw2a node2 vr2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=76
 xpw2b node2b vr2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=76
 xpwt vr2 vr2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=166 $ 120 um2, 46 um
 
+* model the n-wells of the crossing PMOS, each tied to its source
+xnwmid vss mid sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=15 $ 4 x 3.1 um
+xnwmidb vss midb sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=15
+xnwtop vss top sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=15
+xnwtopb vss topb sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=15
+
 * add the estimated wire loads
 cw_inb inb vss 2f
 cw_lat lat vss 3f

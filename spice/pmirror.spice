@@ -29,6 +29,13 @@ xcopya tailcopy gate vh vh sky130_fd_pr__pfet_g5v0d10v5 w=100 l=5 nf=4 ad=29 as=
 xcopyb tailcopy gate vh vh sky130_fd_pr__pfet_g5v0d10v5 w=100 l=5 nf=4 ad=29 as=29 pd=202.32 ps=202.32
 xcopycasc pcopy pm tailcopy tailcopy sky130_fd_pr__pfet_g5v0d10v5 w=100 l=3 nf=4 ad=29 as=29 pd=202.32 ps=202.32
 
+* n-well junctions of the cascode wells
+* Wells are folded into the perimeter (area=1e-12), as in the stacks. The output
+* cascodes share one well. The block has no ground port, so the substrate is node 0.
+xnwgate 0 gate sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=128 $ 27 x 16.3 um
+xnwtailsrc 0 tailsrc sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=414 $ 108 x 16.3 um
+xnwtailcopy 0 tailcopy sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=128 $ 27 x 16.3 um
+
 * Wire loads
 cw_gate gate vh 50f
 cw_tailsrc tailsrc vh 20f

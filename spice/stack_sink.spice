@@ -1,5 +1,5 @@
 * Sink output stack
-.subckt stack_sink x we g1 vh vr2 vr1 vss
+.subckt stack_sink x we g1 vh vr2 vr1 vret vss
 
 * stack devices, mirror end first
 xmn1 n1 g1 x vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ triode at 540 uA with x at 2.0 V, slow
@@ -11,45 +11,37 @@ xwellmn3 n2 vr2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=112
 * keep n1 and n2 near their rails
 xkeep1 n1 vr1 vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds n1 below vr1 plus a junction
 xkeep2 n2 g3 g3 g3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The string sinks the small current that holds the mn3 p-well below vr2 when WE sits near vh.
-xkeepwell1 n2 kw1 kw1 kw1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeepwell2 kw1 kw2 kw2 kw2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeepwell3 kw2 kw3 kw3 kw3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeepwell4 kw3 kw4 kw4 kw4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeepwell5 kw4 kw5 kw5 kw5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeepwell6 kw5 kw6 kw6 kw6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeepwell7 kw6 vr1 vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The string holds the mn3 p-well below vr2 when WE sits near vh. Each gate is on the
+* stage's upper node, so the lower nodes follow a falling n2.
+xkeepwell1 n2 n2 kw1 kw1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeepwell2 kw1 kw1 kw2 kw2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeepwell3 kw2 kw2 kw3 kw3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeepwell4 kw3 kw3 kw4 kw4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeepwell5 kw4 kw4 kw5 kw5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeepwell6 kw5 kw5 kw6 kw6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeepwell7 kw6 kw6 vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clamp the WE-end gate
-xclamplo vr1 g3 g3 g3 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide, as the high clamp: a fast WE fall pushes g3 down through the coupling capacitor
+xclamplo vr1 g3 g3 g3 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide, as the high clamp
 xclamphi g3 vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide so fast WE edges clamp near vr2
 
 * divide WE onto the WE-end gate
-* Matched diode strings hold g3 halfway between WE and the lower tier rail, and the
-* capacitor pair holds the same ratio for fast WE edges, so g3 reaches vr2 only when WE reaches vh.
-xup1 we up1 up1 up1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 junctions, matched to the pull string
-xup2 up1 up2 up2 up2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup3 up2 up3 up3 up3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup4 up3 up4 up4 up4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup5 up4 up5 up5 up5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup6 up5 up6 up6 up6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup7 up6 g3 g3 g3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull1 g3 pd1 pd1 pd1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the up string
-xpull2 pd1 pd2 pd2 pd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull3 pd2 pd3 pd3 pd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull4 pd3 pd4 pd4 pd4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull5 pd4 pd5 pd5 pd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull6 pd5 pd6 pd6 pd6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull7 pd6 vr1 vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown1 g3 dn1 dn1 dn1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bounds g3 above WE while WE is low
-xdown2 dn1 dn2 dn2 dn2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown3 dn2 dn3 dn3 dn3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown4 dn3 dn4 dn4 dn4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown5 dn4 dn5 dn5 dn5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown6 dn5 dn6 dn6 dn6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown7 dn6 we we we sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* g3 = vret + 0.4 (WE - vret), as in the source stack
+xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4000 $ 29 MOhm
+xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2700 $ 20 MOhm, 12 MOhm seen from g3
 xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ WE share of the divider
-xhold g3 vr1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ rail share, includes the WE-end gate load
+xhold g3 vret sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ rail share, with the gate, clamp and resistor loads
+
+* n-well junctions of the wells off the rails
+* Wells are estimated for 25 um fingers and folded into the perimeter (area=1e-12),
+* because the diode's series resistance scales as 1/area.
+xnwg3 vss g3 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=82 $ 22 x 6.3 um and the keeper's well
+xnwkw1 vss kw1 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12 $ 2.4 x 3.1 um
+xnwkw2 vss kw2 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
+xnwkw3 vss kw3 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
+xnwkw4 vss kw4 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
+xnwkw5 vss kw5 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
+xnwkw6 vss kw6 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
 
 * add wire loads
 cw_n1 n1 vss 10f

@@ -24,9 +24,9 @@ csource psrc 0 0.5p
 vxhold x 0 pwl(0 1.0 60u 1.0 60.1u 2.0)
 
 * stacks under test, WE open (2 pF)
-xsrc psrc we g1src vh vr2 vr1 0 stack_source
-xsnk x we g1snk vh vr2 vr1 0 stack_sink
-xsht vret we gs gsb vh vr2 vr1 0 stack_short
+xsrc psrc we g1src vh vr2 vr1 vret 0 stack_source
+xsnk x we g1snk vh vr2 vr1 vret 0 stack_sink
+xsht vret we gs gsb short_on vh vr2 vr1 0 stack_short
 cwe we 0 2p
 
 * short closed until 5 us, both stacks on from 10 us
@@ -36,6 +36,8 @@ vg1src g1srcdrv 0 pwl(0 {vdd} 1e-05 {vdd} 1.0005e-05 {2*vdd/3})
 rg1src g1srcdrv g1src 1k
 vgs gsdrv 0 pwl(0 {2*vdd/3} 5e-06 {2*vdd/3} 5.005e-06 {vdd/3})
 rgs gsdrv gs 1k
+vshort_on short_on_drv 0 pwl(0 {vlogic} 5e-06 {vlogic} 5.005e-06 0)
+rshort_on short_on_drv short_on 1k
 vgsb gsbdrv 0 pwl(0 {vdd/3} 5e-06 {vdd/3} 5.005e-06 {2*vdd/3})
 rgsb gsbdrv gsb 1k
 

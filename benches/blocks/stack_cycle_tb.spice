@@ -28,9 +28,9 @@ rsink x 0 10meg
 csink x 0 0.5p
 
 * stacks under test, each WE port through its own current probe
-xsrc psrc wesrc g1src vh vr2 vr1 0 stack_source
-xsnk x wesnk g1snk vh vr2 vr1 0 stack_sink
-xsht vret wesht gs gsb vh vr2 vr1 0 stack_short
+xsrc psrc wesrc g1src vh vr2 vr1 vret 0 stack_source
+xsnk x wesnk g1snk vh vr2 vr1 vret 0 stack_sink
+xsht vret wesht gs gsb short_on vh vr2 vr1 0 stack_short
 vprobesrc we wesrc 0
 vprobesnk we wesnk 0
 vprobesht we wesht 0
@@ -42,6 +42,8 @@ vg1src g1srcdrv 0 pwl(0 {vdd} 0.00013 {vdd} 0.000130005 {2*vdd/3} 0.00023 {2*vdd
 rg1src g1srcdrv g1src 1k
 vgs gsdrv 0 pwl(0 {2*vdd/3} 5e-06 {2*vdd/3} 5.005e-06 {vdd/3} 0.00024 {vdd/3} 0.000240005 {2*vdd/3})
 rgs gsdrv gs 1k
+vshort_on short_on_drv 0 pwl(0 {vlogic} 5e-06 {vlogic} 5.005e-06 0 0.00024 0 0.000240005 {vlogic})
+rshort_on short_on_drv short_on 1k
 vgsb gsbdrv 0 pwl(0 {vdd/3} 5e-06 {vdd/3} 5.005e-06 {2*vdd/3} 0.00024 {2*vdd/3} 0.000240005 {vdd/3})
 rgsb gsbdrv gsb 1k
 

@@ -28,9 +28,9 @@ rsink x 0 10meg
 csink x 0 0.5p
 
 * stacks under test, all off, each WE port through its own probe
-xsrc psrc wesrc g1src vh vr2 vr1 0 stack_source
-xsnk x wesnk g1snk vh vr2 vr1 0 stack_sink
-xsht vret wesht gs gsb vh vr2 vr1 0 stack_short
+xsrc psrc wesrc g1src vh vr2 vr1 vret 0 stack_source
+xsnk x wesnk g1snk vh vr2 vr1 vret 0 stack_sink
+xsht vret wesht gs gsb short_on vh vr2 vr1 0 stack_short
 vprobesrc we wesrc 0
 vprobesnk we wesnk 0
 vprobesht we wesht 0
@@ -44,6 +44,8 @@ vg1snk g1snkdrv 0 {0}
 rg1snk g1snkdrv g1snk 1k
 vgs gsdrv 0 {vdd/3}
 rgs gsdrv gs 1k
+vshort_on short_on_drv 0 0
+rshort_on short_on_drv short_on 1k
 vgsb gsbdrv 0 {2*vdd/3}
 rgsb gsbdrv gsb 1k
 

@@ -28,9 +28,9 @@ rsink x 0 10meg
 csink x 0 0.5p
 
 * stacks under test
-xsrc psrc we g1src vh vr2 vr1 0 stack_source
-xsnk x we g1snk vh vr2 vr1 0 stack_sink
-xsht vret we gs gsb vh vr2 vr1 0 stack_short
+xsrc psrc we g1src vh vr2 vr1 vret 0 stack_source
+xsnk x we g1snk vh vr2 vr1 vret 0 stack_sink
+xsht vret we gs gsb short_on vh vr2 vr1 0 stack_short
 
 * phase range markers
 vmarktop marktop 0 {vdd/2+3.5}
@@ -47,6 +47,8 @@ vg1snk g1snkdrv 0 pwl(0 {0} 0.00131 {0} 0.00131 {vdd/3} 0.00252 {vdd/3} 0.00252 
 rg1snk g1snkdrv g1snk 1k
 vgs gsdrv 0 {vdd/3}
 rgs gsdrv gs 1k
+vshort_on short_on_drv 0 0
+rshort_on short_on_drv short_on 1k
 vgsb gsbdrv 0 {2*vdd/3}
 rgsb gsbdrv gsb 1k
 

@@ -40,9 +40,9 @@ sclamp1 xhi xhi2 cal 0 preswitch
 .model clampdiode d is=1e-14 n=1
 
 * stacks under test, open electrode (2 pF only)
-xsrc psrc we g1src vh vr2 vr1 0 stack_source
-xsnk x we g1snk vh vr2 vr1 0 stack_sink
-xsht vret we gs gsb vh vr2 vr1 0 stack_short
+xsrc psrc we g1src vh vr2 vr1 vret 0 stack_source
+xsnk x we g1snk vh vr2 vr1 vret 0 stack_sink
+xsht vret we gs gsb short_on vh vr2 vr1 0 stack_short
 cwe we 0 2p
 
 * A: cathodic 10-40 us, anodic 45-75 us, short 80-100 us
@@ -54,6 +54,8 @@ vg1src g1srcdrv 0 pwl(0 {vdd} 4.5e-05 {vdd} 4.5005e-05 {2*vdd/3} 7.5e-05 {2*vdd/
 rg1src g1srcdrv g1src 1k
 vgs gsdrv 0 pwl(0 {2*vdd/3} 5e-06 {2*vdd/3} 5.005e-06 {vdd/3} 8e-05 {vdd/3} 8.0005e-05 {2*vdd/3} 0.0001 {2*vdd/3} 0.000100005 {vdd/3} 0.000175 {vdd/3} 0.000175005 {2*vdd/3} 0.000195 {2*vdd/3} 0.000195005 {vdd/3} 0.000285 {vdd/3} 0.000285005 {2*vdd/3})
 rgs gsdrv gs 1k
+vshort_on short_on_drv 0 pwl(0 {vlogic} 5e-06 {vlogic} 5.005e-06 0 8e-05 0 8.0005e-05 {vlogic} 0.0001 {vlogic} 0.000100005 0 0.000175 0 0.000175005 {vlogic} 0.000195 {vlogic} 0.000195005 0 0.000285 0 0.000285005 {vlogic})
+rshort_on short_on_drv short_on 1k
 vgsb gsbdrv 0 pwl(0 {vdd/3} 5e-06 {vdd/3} 5.005e-06 {2*vdd/3} 8e-05 {2*vdd/3} 8.0005e-05 {vdd/3} 0.0001 {vdd/3} 0.000100005 {2*vdd/3} 0.000175 {2*vdd/3} 0.000175005 {vdd/3} 0.000195 {vdd/3} 0.000195005 {2*vdd/3} 0.000285 {2*vdd/3} 0.000285005 {vdd/3})
 rgsb gsbdrv gsb 1k
 

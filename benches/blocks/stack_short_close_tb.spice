@@ -28,9 +28,9 @@ rsink x 0 10meg
 csink x 0 0.5p
 
 * stacks under test; source and sink off
-xsrc psrc we g1src vh vr2 vr1 0 stack_source
-xsnk x we g1snk vh vr2 vr1 0 stack_sink
-xsht vret we gs gsb vh vr2 vr1 0 stack_short
+xsrc psrc we g1src vh vr2 vr1 vret 0 stack_source
+xsnk x we g1snk vh vr2 vr1 vret 0 stack_sink
+xsht vret we gs gsb short_on vh vr2 vr1 0 stack_short
 cwe we 0 2p
 
 vg1src g1srcdrv 0 {vdd}
@@ -58,6 +58,8 @@ rp4 p4i p4 5k
 
 vgs gsdrv 0 pwl(0 {vdd/3} 2e-05 {vdd/3} 2.0005e-05 {2*vdd/3} 4e-05 {2*vdd/3} 4.0005e-05 {vdd/3} 6e-05 {vdd/3} 6.0005e-05 {2*vdd/3} 8e-05 {2*vdd/3} 8.0005e-05 {vdd/3} 0.0001 {vdd/3} 0.000100005 {2*vdd/3} 0.00012 {2*vdd/3} 0.000120005 {vdd/3} 0.00014 {vdd/3} 0.000140005 {2*vdd/3} 0.00016 {2*vdd/3} 0.000160005 {vdd/3})
 rgs gsdrv gs 1k
+vshort_on short_on_drv 0 pwl(0 0 2e-05 0 2.0005e-05 {vlogic} 4e-05 {vlogic} 4.0005e-05 0 6e-05 0 6.0005e-05 {vlogic} 8e-05 {vlogic} 8.0005e-05 0 0.0001 0 0.000100005 {vlogic} 0.00012 {vlogic} 0.000120005 0 0.00014 0 0.000140005 {vlogic} 0.00016 {vlogic} 0.000160005 0)
+rshort_on short_on_drv short_on 1k
 vgsb gsbdrv 0 pwl(0 {2*vdd/3} 2e-05 {2*vdd/3} 2.0005e-05 {vdd/3} 4e-05 {vdd/3} 4.0005e-05 {2*vdd/3} 6e-05 {2*vdd/3} 6.0005e-05 {vdd/3} 8e-05 {vdd/3} 8.0005e-05 {2*vdd/3} 0.0001 {2*vdd/3} 0.000100005 {vdd/3} 0.00012 {vdd/3} 0.000120005 {2*vdd/3} 0.00014 {2*vdd/3} 0.000140005 {vdd/3} 0.00016 {vdd/3} 0.000160005 {2*vdd/3})
 rgsb gsbdrv gsb 1k
 

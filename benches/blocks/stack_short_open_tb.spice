@@ -20,9 +20,9 @@ csource psrc 0 0.5p
 bsink x 0 i=496u*tanh(v(x)/0.1)
 rsink x 0 10meg
 csink x 0 0.5p
-xsrc psrc we g1src vh vr2 vr1 0 stack_source
-xsnk x we g1snk vh vr2 vr1 0 stack_sink
-xsht vret we gs gsb vh vr2 vr1 0 stack_short
+xsrc psrc we g1src vh vr2 vr1 vret 0 stack_source
+xsnk x we g1snk vh vr2 vr1 vret 0 stack_sink
+xsht vret we gs gsb short_on vh vr2 vr1 0 stack_short
 cwe we 0 2p
 * short closed to 20 us, open at 20 us, anodic 21-41 us
 vg1snk g1snk 0 0
@@ -30,6 +30,8 @@ vg1src g1srcdrv 0 pwl(0 {vdd} 21u {vdd} 21.005u {2*vdd/3} 41u {2*vdd/3} 41.005u 
 rg1src g1srcdrv g1src 1k
 vgs gsdrv 0 pwl(0 {2*vdd/3} 20u {2*vdd/3} 20.005u {vdd/3})
 rgs gsdrv gs 1k
+vshort_on short_on_drv 0 pwl(0 {vlogic} 20u {vlogic} 20.005u 0)
+rshort_on short_on_drv short_on 1k
 vgsb gsbdrv 0 pwl(0 {vdd/3} 20u {vdd/3} 20.005u {2*vdd/3})
 rgsb gsbdrv gsb 1k
 .control
