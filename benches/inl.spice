@@ -8,8 +8,8 @@ xsupply vh vr2 vr1 vret vdd iref 0 bench_supply settled=1
 xbias iref en enb vbn vbc ibcg ibcmp vr1 vdd 0 vbcn bias
 xdac sum dac0 dac1 dac2 dac3 dac4 vbn vbc vdd 0 dac_array
 xhvn sum pm ibcg vr1 vr2 vdd 0 hv_cascode_n
-xpmir pm psrc pcopy vh vr2 pmirror
-xhvp pcopy nm vr1 vr2 hv_cascode_p
+xpmir pm psrc pcopy vh vr2 0 pmirror
+xhvp pcopy nm vr1 vr2 0 hv_cascode_p
 xsmir nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 0 enb sink_mirror
 xcmp x cal calb pre preb strobe comp ibcmp vr1 vdd 0 comparator
 

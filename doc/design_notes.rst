@@ -634,12 +634,14 @@ Comparator wells on signal nodes had no junction
    Seen: the n-wells of the vcm follower's PMOS (body vcm), of its level
    diode (body vm) and of the input pair (body tail) had no junction to the
    substrate in the schematic, so those nodes missed its capacitance and
-   leakage. Fix: a pd2nw diode from vss to each of the three wells, its area
-   folded into an equivalent perimeter as for the level shifters' p-wells.
-   With them and the tail's off switch below, comparator_tb still decides all
-   six slots right, with a zero-input drift of -0.64, -1.51 and +2.54 mV and a
-   strobe-to-output delay of 9.9, 11.1 and 8.9 ns (typ, slow, fast,
-   schematic).
+   leakage. Fix: a junction diode from vss to each of the three wells, its
+   area folded into an equivalent perimeter as for the level shifters'
+   p-wells. The kit's combined library has no n-well to substrate diode, and
+   the deep n-well to substrate diode (ps2dn) stands in, as in the other
+   blocks (a p+ to n-well diode, pd2nw, stood in at first). With them and the
+   tail's off switch below, comparator_tb decides all six slots right, with a
+   zero-input drift of -0.31, -1.86 and +4.26 mV (typ, slow, fast, schematic,
+   ``signoff sim benches/blocks.toml comparator_tb``, ps2dn).
 
 Tail well forward at power-down
    Seen: with the well diodes in, the stress bench (typ, 13.4 V, extracted DAC
@@ -651,8 +653,10 @@ Tail well forward at power-down
    testbench. Fix: an off switch (0.42/0.5 on calb) holds tail at vss while cal
    is low, as the block's other off switches hold xs and vcm. comparator_ramp_tb
    (up over 100 us, down over 100 us) now takes tail no lower than -0.063,
-   -0.088 and -0.041 V (typ, slow, fast, schematic), and the stress bench at
-   typ finishes with a peak of 5.4962 V.
+   -0.088 and -0.041 V (typ, slow, fast, schematic, pd2nw), and -0.055,
+   -0.077 and -0.034 V with ps2dn (``signoff sim benches/blocks.toml
+   comparator_ramp_tb``). The stress bench at typ finished with a peak of
+   5.4962 V on the design of that time.
 
 Integration and logic
 ---------------------
@@ -888,8 +892,8 @@ n-well junctions of the cascode and crossing PMOS
    junctions: the cascode wells of pmirror (gate, tailsrc, tailcopy), both
    wells of hv_cascode_p (pcopy, mid), and the crossing PMOS of ls_mid and
    ls_top (mid, midb, top, topb). The deep n-well to substrate diode (ps2dn)
-   stands in, as in the stacks. pmirror and hv_cascode_p have no ground port,
-   so these diodes go to node 0.
+   stands in, as in the stacks. pmirror and hv_cascode_p gained a vss port
+   for them.
 
 Upper down-path PMOS at 5.62 V at the enable edge
    Seen: 5.617 V across xupper of hv_cascode_p at 114.02 us, once its wells

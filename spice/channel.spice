@@ -24,8 +24,8 @@ xls_short short_on gshort gshortb vr2 vr1 vdd vss ls_mid
 xbias iref en enb vbn vbc ibcg ibcmp vr1 vdd vss vbcn bias
 xdac sum dac0 dac1 dac2 dac3 dac4 vbn vbc vdd vss dac_array
 xhvn sum pm ibcg vr1 vr2 vdd vss hv_cascode_n
-xpmir pm psrc pcopy vh vr2 pmirror
-xhvp pcopy nm vr1 vr2 hv_cascode_p
+xpmir pm psrc pcopy vh vr2 vss pmirror
+xhvp pcopy nm vr1 vr2 vss hv_cascode_p
 xsmir nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sink_mirror
 
 * output stacks

@@ -93,9 +93,9 @@ xdump outx latp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 * model the n-wells that sit on signal nodes
 * Each well area is folded into an equivalent perimeter (area=1e-12), because the
 * kit diode's series resistance scales as 1/area and at the drawn area is nearly zero.
-xnwvm vss vm sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=29 $ xmpr, 33 um2, 23 um
-xnwvcm vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=58 $ xmpf, 104 um2, 42 um
-xnwtail vss tail sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-12 perim=52 $ xinp and xinm in one well, 88 um2, 38 um
+xnwvm vss vm sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=29 $ xmpr, 33 um2, 23 um
+xnwvcm vss vcm sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=58 $ xmpf, 104 um2, 42 um
+xnwtail vss tail sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=52 $ xinp and xinm in one well, 88 um2, 38 um
 
 * add the estimated wire loads
 cw_x x vss 10f

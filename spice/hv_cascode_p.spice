@@ -1,5 +1,5 @@
 * Down-path cascode
-.subckt hv_cascode_p pcopy nm vr1 vr2
+.subckt hv_cascode_p pcopy nm vr1 vr2 vss
 
 * Upper and lower PMOS, each in its own n-well
 * Both run near weak inversion, so the lower source stays close to vr1 + |Vt| and
@@ -14,10 +14,9 @@ xkeepmid vr1 mid mid mid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=
 xfollow pcopy mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * n-well junctions
-* Wells are folded into the perimeter (area=1e-12), as in the stacks. The block has
-* no ground port, so the substrate is node 0.
-xnwupper 0 pcopy sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=102 $ 27 x 10.6 um
-xnwlower 0 mid sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=102 $ 27 x 10.6 um
+* Wells are folded into the perimeter (area=1e-12), as in the stacks.
+xnwupper vss pcopy sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=102 $ 27 x 10.6 um
+xnwlower vss mid sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=102 $ 27 x 10.6 um
 
 * Wire loads
 cw_mid mid vr1 20f

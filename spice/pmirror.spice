@@ -1,5 +1,5 @@
 * Source mirror
-.subckt pmirror pm psrc pcopy vh vr2
+.subckt pmirror pm psrc pcopy vh vr2 vss
 
 * Mirror units are four 25/5 fingers (15.5 uA a finger at full scale), and cascode
 * units four 25/3 fingers. Each cascode sits in its own n-well with its body at its
@@ -31,10 +31,10 @@ xcopycasc pcopy pm tailcopy tailcopy sky130_fd_pr__pfet_g5v0d10v5 w=100 l=3 nf=4
 
 * n-well junctions of the cascode wells
 * Wells are folded into the perimeter (area=1e-12), as in the stacks. The output
-* cascodes share one well. The block has no ground port, so the substrate is node 0.
-xnwgate 0 gate sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=128 $ 27 x 16.3 um
-xnwtailsrc 0 tailsrc sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=414 $ 108 x 16.3 um
-xnwtailcopy 0 tailcopy sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=128 $ 27 x 16.3 um
+* cascodes share one well.
+xnwgate vss gate sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=128 $ 27 x 16.3 um
+xnwtailsrc vss tailsrc sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=414 $ 108 x 16.3 um
+xnwtailcopy vss tailcopy sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=128 $ 27 x 16.3 um
 
 * Wire loads
 cw_gate gate vh 50f

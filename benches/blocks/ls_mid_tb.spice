@@ -91,6 +91,6 @@ let static_vdd_in_high_na = i_vdd_high*1e9
 let static_vdd_in_low_na = i_vdd_low*1e9
 print charge_vdd_in_rise_pc charge_vdd_in_fall_pc static_vdd_in_high_na static_vdd_in_low_na
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/ls_mid_tb.probes.spice
 .end
 

@@ -71,5 +71,5 @@ let charge_vr2_ramp_up_pc = q_vr2_ramp_up*1e12
 let charge_vr1_ramp_up_pc = q_vr1_ramp_up*1e12
 print charge_vh_ramp_up_pc charge_vr2_ramp_up_pc charge_vr1_ramp_up_pc
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/ls_ramp_tb.probes.spice
 .end

@@ -90,8 +90,8 @@ vibcmp ibcmp 0 1.5
 xbias iref en enb vbn vbc ibcg ibcmp vr1 vdd vss vbcn bias
 xdac sum d0 d1 d2 d3 d4 vbn vbc vdd vss dac_array
 xup sum pm ibcg vr1 vr2 vdd vss hv_cascode_n
-xpmirror pm psrc pcopy vh vr2 pmirror
-xdown pcopy nm vr1 vr2 hv_cascode_p
+xpmirror pm psrc pcopy vh vr2 vss pmirror
+xdown pcopy nm vr1 vr2 vss hv_cascode_p
 xsink nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sink_mirror
 
 .control

@@ -57,5 +57,5 @@ meas tran source_n1_at_2v0 find v(xsrc.n1) at=105u
 meas tran sink_g3_at_2v0 find v(xsnk.g3) at=105u
 meas tran i_x_at_2v0 find i(vxhold) at=105u
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/stack_cal_tb.probes.spice
 .end

@@ -83,5 +83,5 @@ meas tran leak_sht_cathodic avg i(vprobesht) from=20u to=110u
 meas tran leak_snk_anodic avg i(vprobesnk) from=140u to=230u
 meas tran leak_sht_anodic avg i(vprobesht) from=140u to=230u
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/stack_cycle_tb.probes.spice
 .end

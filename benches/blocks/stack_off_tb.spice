@@ -74,5 +74,5 @@ meas tran vr2_current_max max avr2
 meas tran vr1_current_mid avg avr1 from=0.3m to=0.8m
 meas tran vr2_current_mid avg avr2 from=0.3m to=0.8m
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/stack_off_tb.probes.spice
 .end

@@ -69,5 +69,5 @@ meas tran drop_sink_bottom_rising find dsnk when v(we)=v(markbot) cross=6
 meas tran drop_sink_top find dsnk when v(we)=v(marktop) cross=3
 meas tran x_at_bottom find v(x) when v(we)=v(markbot) cross=5
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/stack_on_tb.probes.spice
 .end

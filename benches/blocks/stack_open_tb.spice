@@ -70,5 +70,5 @@ meas tran we_cal_start find v(we) at=239u
 meas tran we_cal find v(we) at=279u
 meas tran we_end find v(we) at=299u
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/stack_open_tb.probes.spice
 .end

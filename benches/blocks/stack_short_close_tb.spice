@@ -79,5 +79,5 @@ meas tran r_short_3v23 find rsh3 at=119u
 let rsh4 = (v(we)-v(vret))/(0-i(vp4))
 meas tran r_short_10v17 find rsh4 at=159u
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/stack_short_close_tb.probes.spice
 .end

@@ -41,5 +41,5 @@ meas tran g3max max v(xsht.g3) from=20u to=60u
 meas tran n2max max v(xsht.n2) from=20u to=60u
 meas tran pw3max max v(xsht.pw3) from=20u to=60u
 .endc
-.include probes.spice
+.include $ROOT/build/blocks/stack_short_open_tb.probes.spice
 .end
