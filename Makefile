@@ -16,7 +16,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all help build layout sim block crossings test check pending plots clean
+.PHONY: all help pdk build layout sim block crossings test check pending plots clean
 
 all: build
 
@@ -42,25 +42,29 @@ $(PROBES): scripts/stress_probes.tcl spice/channel.spice spice/logic.spice $(CEL
 	@mkdir -p $(dir $@)
 	tclsh scripts/stress_probes.tcl $@ channel xchannel spice/channel.spice spice/logic.spice $(CELLS)
 
+# The kit, which every simulation and layout needs
+pdk:
+	@test -d $(PDK_ROOT)/sky130A || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A: set PDK_ROOT to the folder that holds it, for example make sim PDK_ROOT=/opt/pdk"; exit 2; }
+
 # Stress probes of the block testbenches that include them
 $(PROBED): build/blocks/%.probes.spice: benches/blocks/%.spice scripts/stress_probes.tcl $(CELLS)
 	@mkdir -p $(dir $@)
 	tclsh scripts/stress_probes.tcl $@ - "" $< $(CELLS)
 
 # Drawn blocks, each written by its Magic script to build/layout/CELL.gds
-layout: $(LAYOUTS)
+layout: pdk $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
 # One bench at one corner, nominal matching unless SAMPLES is set
-sim: $(COSIM) layout $(if $(filter stress,$(BENCH)),$(PROBES))
+sim: pdk $(COSIM) layout $(if $(filter stress,$(BENCH)),$(PROBES))
 	@echo "sim: $(BENCH) at $(CORNER) through signoff sim, which prints nothing until the bench ends (stim takes about 3 minutes)"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # One block testbench, or a channel bench at a crossing corner, outside CI
-block: $(COSIM) layout $(PROBES) $(PROBED)
+block: pdk $(COSIM) layout $(PROBES) $(PROBED)
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # Each block's shortest testbench at the corner crossings, outside CI

@@ -1,12 +1,14 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built: what was seen, its
-cause, and the fix that is now in the design. Every figure is from the
-schematic (nothing is drawn or extracted yet), on the design of its time: a
-figure before a fix shows the failure, one after it the state after that fix.
-The runs were made on 2026-12-20 and 2026-12-21, in three ways, and each figure
-names its testbench or bench and its corner:
+Each entry is a failure met while the channel was built: what was seen, its
+cause, and the fix that is now in the design. A figure before a fix shows the
+failure, one after it the state after that fix, on the design of its time.
+Figures are from the schematic unless they say that they come from an
+extracted layout (the DAC array and the sink mirror are drawn, and the channel
+benches simulate their extracted netlists). The runs were made on 2026-12-20
+and 2026-12-21, in these ways, and each figure names its testbench or bench
+and its corner:
 
 - a block testbench NAME_tb, run by the project's former block runner
   (``make block DECK=benches/blocks/NAME_tb.spice CORNER=...``, which took the
@@ -14,11 +16,13 @@ names its testbench or bench and its corner:
   that does not say otherwise, or through ``signoff sim benches/blocks.toml
   NAME_tb --corner ...`` (``make block BENCH=NAME_tb CORNER=...``), which takes
   each corner's own, where the figure says so;
-- a channel bench (stim, stress, compliance, inl), run by ``signoff sim
-  signoff/stimulator.toml BENCH --corner ... --samples 0``;
+- a channel bench (stim, stress, compliance, inl, cal, settling, preamp), run
+  by ``signoff sim signoff/stimulator.toml BENCH --corner ... --samples 0``;
 - a folder run: a copy of such a sign-off run folder, run by ``ngspice -b
   run.sp`` with measurements added (maxima in time windows, crossing times),
   to locate a peak or try a size; these copies are not kept.
+
+The corner crossings are in their own section at the end.
 
 Current path
 ------------
@@ -196,104 +200,6 @@ Trim step mismatch testbench ran 10 samples and left out the half step
    samples. Fix: 20 samples, the half step's error as well, and the largest
    of all. Over 20 samples at typ the largest error is 0.064 % of the output
    (t5), against the 0.125 % budget, and the trim DNL reaches 0.66 LSB.
-
-Sink mirror layout
-------------------
-
-The sink mirror is drawn by layout/sink_mirror.tcl, which ``make layout``
-runs in Magic to write build/layout/sink_mirror.gds. The script generates four
-devices with the kit's g5v0d10v5 NMOS generator (the 9/4.5 unit, the 9/1.5
-cascode, the 1.5/0.5 trim switch and the 1.5/2.5 pull-down), places copies of
-them, and draws every wire itself in m1, m2 and m3. It stops with a non-zero
-status on any error, and also when a generated device's outline differs from
-the one that its wiring assumes.
-
-The 159 units fill an array of 11 rows of 15 places inside a ring of dummies,
-whose terminals are all tied to vss. The six spare places at row ends are
-dummies too, 62 in all. The one-unit branch t2 sits at the centre, with an odd
-unit of the master and of the base on either side. Every other unit has its
-twin at the point opposite the centre, and the pairs are dealt from the centre
-outwards to the branch furthest behind its count, so the centroid of every
-branch but the stacks lies at the centre (the master's 0.04 of a pitch from
-it). The stacks fill the rows above and below the centre, each opposite a
-stack of the same length. Each row carries an m2 track for vss and for every
-tail, its gates are joined on their top pads, and m3 buses at the left gather
-both. Two rows of cascodes lie above the array, then a channel that brings
-each trim cascode gate from its switch pair, then the row of switches, whose
-gate stubs carry the port labels. Every body is at vss, so the block needs no
-well and no deep n-well. A tap ring surrounds it, and tap strips run between
-the array's columns every three columns and between the cascode rows.
-
-Magic writes each generated finger as a device of its own, so the extracted
-netlist keeps all 307 devices apart (no parallel fingers merged into one
-device with m), and each unit draws its own mismatch as in the schematic. Over
-20 samples at typ the spread of the t5 step is 0.033 % on the extracted
-netlist and 0.027 % on the schematic, and that of t4 0.023 % and 0.018 %,
-which agree within what 20 samples can resolve (``signoff sim
-signoff/sink_mirror.toml trim --corner typ --samples 20``, with and without
-``--schematic``). The extracted netlist keeps the schematic's net names, so
-the stress probes still find the block's inner nets: the stress bench ran on
-it without an error and gave 5.4488 V at typ (13.4 V).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Result
-     - Value
-     - Run
-   * - size
-     - 132.2 x 168.9 um, area figure 22,435 um2
-     - ``make layout``, ``signoff run signoff/sink_mirror.toml``
-   * - DRC (kit's KLayout deck and Magic's full rules)
-     - no error
-     - ``signoff run signoff/sink_mirror.toml``
-   * - LVS
-     - 245 devices and 20 ports match
-     - the same
-   * - extraction (capacitance only)
-     - 2,652 fF of wiring, 743 fF of it on nm and 149 fF on x
-     - the same
-   * - gain at mid-code with the half step on, extracted
-     - 3.9937 to 3.9947 over the three corners
-     - the same (benches/sink_mirror/trim.spice)
-   * - largest trim step error over 20 samples at typ, extracted
-     - 0.071 % of the output, against 0.125 %
-     - the same
-   * - planted fault: the t0 cascode drawn on the half step's tail
-     - caught by LVS
-     - the same
-
-First run stopped inside the device generator
-   Seen: ``can't use non-numeric string as operand of "*"`` from the
-   generator. Cause: the script defined its own procedure named snap, which
-   hid Magic's snap command that the generator calls. Fix: the procedure is
-   named on_grid.
-
-Vias short of their metal overlap
-   Seen: 2,484 via.5a and 44 met2.5 errors in Magic's check in the script.
-   Cause: a 0.3 um via1 landing on a 0.23 um contact strip, and gate vias whose
-   m2 ended at the via, left no metal beyond the via in either direction.
-   Fix: each via's metals reach 0.06 um further along their own wire.
-
-Diffusion more than 15 um from a tap
-   Seen: 522 LU.2 errors from Magic's full rules on the written GDS, with the
-   tap ring alone. Fix: tap strips between the array's columns and between the
-   cascode rows, and the column pitch widened from 6.2 to 6.4 um so that a
-   strip keeps 0.38 um from the diffusion on both sides. The widened gaps also
-   keep the thick-oxide marker of neighbouring units 0.75 um apart.
-
-Tap contacts at the strip ends
-   Seen: 96 li.5 and 24 licon.7 errors in Magic's check in the script. Cause:
-   the contacts ran to 0.04 um from the ends of the tap strips, with local
-   interconnect no wider than the contacts. Fix: local interconnect over the
-   whole tap, and the contacts 0.2 um short of each end.
-
-LVS refused the schematic
-   Seen: ``the schematic holds ideal elements, which can't be drawn`` for the
-   wire loads cw_nm, cw_x, cw_vbcn, cw_tailm and cw_tailb. Fix: the estimated
-   wire loads were removed, since the extracted netlist carries the drawn
-   ones. Then ``the port enb has no label``: the switch list gave the hold
-   switch's gate stub a wrong name. Fix: the stub is labelled enb.
 
 Output stacks
 -------------
@@ -578,6 +484,28 @@ Stress bench with gmin at 1e-15
    the sink pulls WE from vret to 0 V within 10 ns, and the hold plate of the
    short dips below vr1 before xhpn pulls it back.
 
+Bias, mirrors and level shifters
+--------------------------------
+
+n-well junctions of the cascode and crossing PMOS
+   The PMOS whose body is not on a rail now have their n-well to substrate
+   junctions: the cascode wells of pmirror (gate, tailsrc, tailcopy), both
+   wells of hv_cascode_p (pcopy, mid), and the crossing PMOS of ls_mid and
+   ls_top (mid, midb, top, topb). The deep n-well to substrate diode (ps2dn)
+   stands in, as in the stacks. pmirror and hv_cascode_p gained a vss port
+   for them.
+
+Upper down-path PMOS at 5.62 V at the enable edge
+   Seen: 5.617 V across xupper of hv_cascode_p at 114.02 us, once its wells
+   had their junctions (folder run of the stress bench, slow, 13.4 V, run to
+   130 us). Cause: with enable low, pcopy and mid float, and their wells hold
+   them near 7.3 V and 3.9 V as the supply ramps. At enable pcopy rises to
+   vr2 plus a threshold before xupper conducts, while mid stays low. Fix: a
+   junction keeper in each well holds pcopy above vr2 and mid above vr1, less
+   a junction, and 0.2 pF from pcopy to mid makes mid follow pcopy's edge.
+   The enable edge now gives 5.392 V on xlower (slow), as before the wells
+   were added.
+
 Level shifters and comparator
 -----------------------------
 
@@ -780,6 +708,168 @@ Comparator inputs swapped, as a planted fault
    signoff/stimulator.toml --only faults``, schematic, run before the DAC
    array was drawn).
 
+Stability and start-up
+----------------------
+
+The channel has no linear feedback amplifier and no self-biased circuit:
+every bias comes from iref, and the only loop around the analog path is the
+calibration's search. The candidates below are the circuits whose settling
+or start-up could still go wrong. The runs are ``signoff sim
+signoff/stimulator.toml BENCH --corner ...`` on the schematic with the drawn
+blocks extracted, and each has a row of the project's own in
+signoff/stimulator.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - what could go wrong
+     - shown by
+   * - bias block, from enable
+     - the source mirror gate still moving when the calibration presets
+       the node, four clocks after enable
+     - settling bench, row bias_settle (at most 4 us)
+   * - vcm follower (comparator)
+     - ringing or slow settling when the preset ties the calibration node
+       to vcm from a clamp
+     - settling bench, row preset_error (at most 10 mV after 1 us)
+   * - clamps on the calibration node
+     - overshoot or ringing when 50 uA rails the node either way
+     - settling bench, row clamp_overshoot (at most 100 mV)
+   * - preamplifier with its cross-coupled half load
+     - a load gain above one turns the preamplifier into a latch with
+       hysteresis
+     - preamp bench, row preamp_hysteresis (at most 1 mV)
+   * - calibration search
+     - a decision against the node's drift
+     - cal bench, row cal_decisions
+   * - common-gate bias and its replica (hv_cascode_n)
+     - none: the replica is a diode stack fed from iref that sets the gate
+       open loop, with no loop to be unstable
+     - the inl bench at every code
+   * - latches (level shifters, comparator latch)
+     - a state at power-up that the input does not set
+     - every latch is set or reset by its input while the supplies are up,
+       and ls_ramp_tb, comparator_ramp_tb and the stress bench's ramps cover
+       power-up and power-down
+
+On the design as committed (2026-12-21, schematic with the drawn blocks
+extracted) the rows give:
+
+============================ ====== ====== ====== =========
+row                          typ    slow   fast   limit
+============================ ====== ====== ====== =========
+bias_settle (us)             0.83   0.80   0.87   4
+clamp_overshoot (mV)         9.4    9.5    9.7    100
+preset_error (mV)            1.15   1.24   1.12   10
+preamp_hysteresis (mV)       0      0      0      1
+cal_decisions (wrong)        0      0      0      0
+============================ ====== ====== ====== =========
+
+The up and down sweeps of the preamplifier cross at the same input to
+within the sweep's 0.1 mV step, because its cross-coupled half load is half
+the width of its diode load, so the load's conductance never changes sign.
+The cal_decisions figures at slow and fast are from the cal bench on the
+comparator before its n-well junctions took the ps2dn model.
+
+Sink mirror layout
+------------------
+
+The sink mirror is drawn by layout/sink_mirror.tcl, which ``make layout``
+runs in Magic to write build/layout/sink_mirror.gds. The script generates four
+devices with the kit's g5v0d10v5 NMOS generator (the 9/4.5 unit, the 9/1.5
+cascode, the 1.5/0.5 trim switch and the 1.5/2.5 pull-down), places copies of
+them, and draws every wire itself in m1, m2 and m3. It stops with a non-zero
+status on any error, and also when a generated device's outline differs from
+the one that its wiring assumes.
+
+The 159 units fill an array of 11 rows of 15 places inside a ring of dummies,
+whose terminals are all tied to vss. The six spare places at row ends are
+dummies too, 62 in all. The one-unit branch t2 sits at the centre, with an odd
+unit of the master and of the base on either side. Every other unit has its
+twin at the point opposite the centre, and the pairs are dealt from the centre
+outwards to the branch furthest behind its count, so the centroid of every
+branch but the stacks lies at the centre (the master's 0.04 of a pitch from
+it). The stacks fill the rows above and below the centre, each opposite a
+stack of the same length. Each row carries an m2 track for vss and for every
+tail, its gates are joined on their top pads, and m3 buses at the left gather
+both. Two rows of cascodes lie above the array, then a channel that brings
+each trim cascode gate from its switch pair, then the row of switches, whose
+gate stubs carry the port labels. Every body is at vss, so the block needs no
+well and no deep n-well. A tap ring surrounds it, and tap strips run between
+the array's columns every three columns and between the cascode rows.
+
+Magic writes each generated finger as a device of its own, so the extracted
+netlist keeps all 307 devices apart (no parallel fingers merged into one
+device with m), and each unit draws its own mismatch as in the schematic. Over
+20 samples at typ the spread of the t5 step is 0.033 % on the extracted
+netlist and 0.027 % on the schematic, and that of t4 0.023 % and 0.018 %,
+which agree within what 20 samples can resolve (``signoff sim
+signoff/sink_mirror.toml trim --corner typ --samples 20``, with and without
+``--schematic``). The extracted netlist keeps the schematic's net names, so
+the stress probes still find the block's inner nets: the stress bench ran on
+it without an error and gave 5.4488 V at typ (13.4 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+     - Run
+   * - size
+     - 132.2 x 168.9 um, area figure 22,435 um2
+     - ``make layout``, ``signoff run signoff/sink_mirror.toml``
+   * - DRC (kit's KLayout deck and Magic's full rules)
+     - no error
+     - ``signoff run signoff/sink_mirror.toml``
+   * - LVS
+     - 245 devices and 20 ports match
+     - the same
+   * - extraction (capacitance only)
+     - 2,652 fF of wiring, 743 fF of it on nm and 149 fF on x
+     - the same
+   * - gain at mid-code with the half step on, extracted
+     - 3.9937 to 3.9947 over the three corners
+     - the same (benches/sink_mirror/trim.spice)
+   * - largest trim step error over 20 samples at typ, extracted
+     - 0.071 % of the output, against 0.125 %
+     - the same
+   * - planted fault: the t0 cascode drawn on the half step's tail
+     - caught by LVS
+     - the same
+
+First run stopped inside the device generator
+   Seen: ``can't use non-numeric string as operand of "*"`` from the
+   generator. Cause: the script defined its own procedure named snap, which
+   hid Magic's snap command that the generator calls. Fix: the procedure is
+   named on_grid.
+
+Vias short of their metal overlap
+   Seen: 2,484 via.5a and 44 met2.5 errors in Magic's check in the script.
+   Cause: a 0.3 um via1 landing on a 0.23 um contact strip, and gate vias whose
+   m2 ended at the via, left no metal beyond the via in either direction.
+   Fix: each via's metals reach 0.06 um further along their own wire.
+
+Diffusion more than 15 um from a tap
+   Seen: 522 LU.2 errors from Magic's full rules on the written GDS, with the
+   tap ring alone. Fix: tap strips between the array's columns and between the
+   cascode rows, and the column pitch widened from 6.2 to 6.4 um so that a
+   strip keeps 0.38 um from the diffusion on both sides. The widened gaps also
+   keep the thick-oxide marker of neighbouring units 0.75 um apart.
+
+Tap contacts at the strip ends
+   Seen: 96 li.5 and 24 licon.7 errors in Magic's check in the script. Cause:
+   the contacts ran to 0.04 um from the ends of the tap strips, with local
+   interconnect no wider than the contacts. Fix: local interconnect over the
+   whole tap, and the contacts 0.2 um short of each end.
+
+LVS refused the schematic
+   Seen: ``the schematic holds ideal elements, which can't be drawn`` for the
+   wire loads cw_nm, cw_x, cw_vbcn, cw_tailm and cw_tailb. Fix: the estimated
+   wire loads were removed, since the extracted netlist carries the drawn
+   ones. Then ``the port enb has no label``: the switch list gave the hold
+   switch's gate stub a wrong name. Fix: the stub is labelled enb.
+
 DAC array layout
 ----------------
 
@@ -883,25 +973,3 @@ Gaps in the thick-oxide layer
    block, after which 270 failures remained, each a cascode's corner 0.23 um
    of HVI away from the next column's unit, which the merging of a flat copy
    does not close diagonally. Fix: the slot pitch grew from 5.67 to 6.17 um.
-
-Bias, mirrors and level shifters
---------------------------------
-
-n-well junctions of the cascode and crossing PMOS
-   The PMOS whose body is not on a rail now have their n-well to substrate
-   junctions: the cascode wells of pmirror (gate, tailsrc, tailcopy), both
-   wells of hv_cascode_p (pcopy, mid), and the crossing PMOS of ls_mid and
-   ls_top (mid, midb, top, topb). The deep n-well to substrate diode (ps2dn)
-   stands in, as in the stacks. pmirror and hv_cascode_p gained a vss port
-   for them.
-
-Upper down-path PMOS at 5.62 V at the enable edge
-   Seen: 5.617 V across xupper of hv_cascode_p at 114.02 us, once its wells
-   had their junctions (folder run of the stress bench, slow, 13.4 V, run to
-   130 us). Cause: with enable low, pcopy and mid float, and their wells hold
-   them near 7.3 V and 3.9 V as the supply ramps. At enable pcopy rises to
-   vr2 plus a threshold before xupper conducts, while mid stays low. Fix: a
-   junction keeper in each well holds pcopy above vr2 and mid above vr1, less
-   a junction, and 0.2 pF from pcopy to mid makes mid follow pcopy's edge.
-   The enable edge now gives 5.392 V on xlower (slow), as before the wells
-   were added.

@@ -2,16 +2,19 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first cut, each time by
-readers who had only the specification and the plan. The table keeps every
-finding with its failing case, its severity, the fix as it is now built, and
-the bench or run that covers it. R1 to R9 come from the first review, S1 to S5
-from the second. Severity is as the review gave it (blocker, major, minor).
-The figures in a failing case are the review's, worked out from the plan and
-not simulated. The other figures are from the schematic. A block testbench NAME_tb is run by
-``make block DECK=benches/blocks/NAME_tb.spice CORNER=...``, and a channel bench
-by ``signoff sim signoff/stimulator.toml BENCH --corner ...``; figures marked
-first cut were made in the first cut of the block, the others on 2026-12-21 on
-the design as committed.
+readers who had only the specification and the plan, and the first cut's
+netlists and waveforms were reviewed once more before the corners were closed.
+The table keeps every finding with its failing case, its severity, the fix as
+it is now built, and the bench or run that covers it. R1 to R9 come from the
+first review, S1 to S5 from the second, and C1 to C7 from the review of the
+first cut. Severity is as the review gave it (blocker, major, minor). The
+figures in a failing case of R1 to S5 are the review's, worked out from the
+plan and not simulated, and those of C1 to C7 were simulated on the first
+cut's schematic. The other figures are from the schematic unless they say
+extracted. A channel bench is run by ``signoff sim signoff/stimulator.toml
+BENCH --corner ...`` and a block testbench by ``signoff sim
+benches/blocks.toml NAME_tb --corner ...`` (figures marked first cut were made
+with the former block runner in the first cut of the block).
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +48,9 @@ the design as committed.
        stays between 3.43 and 9.97 V; calibration, phase ends and an open
        electrode leave WE outside that window.
      - blocker
-     - Each WE-end gate is a divider node held at (WE + vr1) / 2 by matched
-       junction strings and a matched capacitor pair, clamped between vr1 and
-       vr2, so the gate follows WE in every state. The logic turns a stack off
+     - Each WE-end gate is a divider node from WE to vret, a resistor pair
+       with a capacitor pair in the same ratio (C2), at vret + 0.4 (WE - vret)
+       and clamped between vr1 and vr2, so the gate follows WE in every state. The logic turns a stack off
        at its mirror end only, and keeps the short open after calibration
        until a cycle has run.
      - stress bench (calibration end, full-scale cycle, open-electrode
@@ -90,10 +93,10 @@ the design as committed.
      - ms3's gate follows WE down to 3.23 V while its on level is vr2, so its
        driver spans 5.7 V.
      - major
-     - The short's gates come from ls_mid (vr1 to vr2). ms3's gate uses the
-       same divider as the other WE-end gates, referenced to the short drive,
-       with a slow pull to vr2 so that WE follows the gate when the short
-       closes on a far WE.
+     - The short's gates come from ls_mid (vr1 to vr2). While the short is
+       open, ms3's gate is a divider from WE to vret at vret + (WE - vret) / 3,
+       and closing pulls it slowly to vr2, so that WE follows the gate when the
+       short closes on a far WE.
      - stress bench, stack_short_close_tb
    * - R9
      - A plain SAR truncates to a full trim step, and branches in different
@@ -130,25 +133,103 @@ the design as committed.
    * - S4
      - The short closing on an open electrode near 0 V puts 6.0 V on ms2.
      - major
-     - ms2 is a PMOS with its gate at vr1 that never switches, and ms3's gate
-       is the WE-referenced divider. Closing on 0.2 V, 3.23 V, 10.17 V and
-       vh - 0.2 V stays at or under 5.26 V (stack_short_close_tb, typ; 5.35
-       and 5.34 V at slow and fast, first cut). Opening
-       drops the rail plate of g3's hold capacitor from vr2 to vr1, so g3
-       falls at once to near its divider level, and a drive one clock after
-       opening no longer lifts the ms3 p-well above vr2. At the slow corner
-       and 13.4 V, closing on an open WE near 0 V still puts 5.60 V on ms2
-       (a copy of the stress run folder, run by ngspice with window
-       measurements) and 5.6186 V between the gate and body of ms3 (stress
-       bench, slow): open, listed in signoff/pending.
-     - stress bench (anodic-first open-electrode cycle),
-       stack_short_close_tb
+     - ms3's gate is the WE-referenced divider, and ms2's gate is switched
+       (C3): open, it rests at vr1, and closed it sits a threshold below vr1,
+       so ms2 conducts before ms1 can lift n1 to vr1 plus a threshold.
+       Closing on 0.28 V at slow and 13.4 V gives 4.92 V on ms2 and 5.15 V
+       between the gate and body of ms3 (stack_short_close_tb, slow models,
+       supply set to 13.4 V in a copy of the run deck).
+     - stress bench (anodic-first open-electrode cycle, rows peak_stress and
+       peak_stress_cold), stack_short_close_tb
    * - S5
      - No run uses an extracted core, so a drawn block with a missing trim
        branch would still pass.
      - major
-     - Not built yet: dac_array and sink_mirror are not drawn. Their layouts
-       stand on the pending list with the rule that each gets a configuration
-       of kind analog with DRC and LVS, and that the inl and compliance
-       benches include the extracted netlists.
-     - signoff/pending (layout-dac_array, layout-sink_mirror)
+     - dac_array and sink_mirror are drawn by their Magic scripts, and every
+       channel bench simulates their extracted netlists. Each has a
+       configuration of kind analog with DRC, LVS, extraction and a row on the
+       block alone.
+     - signoff/dac_array.toml, signoff/sink_mirror.toml (with a planted
+       fault that leaves the t0 branch unconnected, caught by LVS), inl and
+       compliance benches
+   * - C1
+     - The sink mirror held 1,084 fingers of 25/1.5 um, 40,646 um2 of gate
+       (77 % of the IP's), at 0.62 uA a finger: weak inversion, about 120 pF
+       on nm, and a 0.25 % trim branch spread by about 2.3 % of its weight
+       over 20 samples.
+     - major
+     - One 9/4.5 unit for every current-setting device, each its own
+       instance, at 4.96 uA at full scale (inversion coefficient about 4),
+       with stacks of 2, 4 and 8 units in series for the branches below one
+       unit. 7,418 um2 of gate in 245 devices. The stacks fall 10 to 19 %
+       short of their weights, which is recorded with its effect on the
+       calibrated mismatch in the design notes.
+     - sink_mirror configuration: rows gain and trim_error (every step and
+       the half step within 0.125 % of the output over 20 samples, extracted),
+       sink_mirror_trimmc_tb, stim bench row charge_mismatch_mc
+   * - C2
+     - The WE-end gates rested where gmin put them: the sink's g3 at 6.30 V
+       against a designed 5.58 V (0 C), and still moving 0.26 V between 1 ms
+       and 20 ms after a WE step. PMOS wells off the rails had no junction.
+     - major
+     - Each divider is a res_xhigh_po pair of 49 MOhm from WE to vret, which
+       holds g3 through 12 MOhm (about 80,000 times gmin) and carries no
+       current at rest. Every n-well off a rail has its junction to the
+       substrate. stack_idle_tb gives g3 at 6.700 V with gmin at 1e-12 and
+       1e-15, and starts at both ends of its range meet within 20 mV in
+       0.21 ms (typ, slow, fast).
+     - stack_idle_tb, stress bench (which runs with gmin at 1e-15)
+   * - C3
+     - peak_stress 5.6186 V at slow (the short closing on an open WE near
+       0 V), and 5.55 V across the source's g3 clamp at ff, 0 C, when
+       calibration starts with the electrode open.
+     - blocker
+     - ms2's gate is switched to a threshold below vr1 while the short is
+       closed, and the WE-end gates rest at vret, so a fast WE fall leaves
+       them between vr1 and vr2. The stress bench at 13.4 V gives 5.30 V at
+       typ, 5.35 V at slow, 5.29 V at fast, 5.33 V at tt and 0 C, and 5.34 V
+       at ff and 0 C (2026-12-21, extracted core).
+     - rows peak_stress and peak_stress_cold (tt and ff at 0 C),
+       stack_short_close_tb
+   * - C4
+     - cal_fsm sampled comp on the edge that dropped the strobe, and comp is
+       valid only while the strobe is high. The 400 ns logic delay hid the
+       race.
+     - minor
+     - The strobe falls on the next falling clock edge, half a clock after
+       the sample, so comp stays valid 511.7 ns past the sampling edge (cal
+       bench, typ, logic delay 10 ns). The search keeps its 31 clocks.
+     - tb_sequences (strobe length and edge), cal bench with a 10 ns logic
+       delay and 10 ns steps, row cal_decisions, and the planted fault with
+       the comparator's inputs swapped
+   * - C5
+     - At phase onset the electrode current peaked at 2.4 times its level at
+       code 31 and 15.7 times at code 4, and the short's opening pushed
+       1.8 pC into WE a microsecond before the sink turned on.
+     - minor
+     - The short's opening is compensated by 0.36 pF from WE to gsb, which
+       leaves 0.014 pC. The onset spikes come from the mirror outputs, which
+       sit in deep triode while their stack is off and are charged from WE
+       at turn-on. The redesigned sink mirror lowers the code-4 peak to
+       6.8 times its level (stim bench, typ). The rest would need a mirror
+       kept in saturation while off, and was not done.
+     - stim bench figures onset_ratio and code4_onset_ratio
+   * - C6
+     - No bench showed the stability of the feedback circuits or the start-up
+       of the self-biased ones.
+     - minor
+     - The channel has no linear feedback amplifier and no self-biased
+       circuit. The candidates and how each is shown are listed in the
+       design notes, Stability and start-up.
+     - settling bench (rows bias_settle, preset_error, clamp_overshoot),
+       preamp bench (row preamp_hysteresis), cal bench
+   * - C7
+     - The stim measurement took a phase's window from the first crossings of
+       half its level, so a pulse before the phase made the phase a few
+       nanoseconds wide and its current wrong by orders of magnitude.
+     - minor
+     - The windows and the phase current come from the logic's drive of the
+       sink and the source (sink_on, source_on). A test case with a 320 uA
+       pulse before each cathodic phase gives 498.28 uA where the old
+       measurement gave 1,743,079 uA.
+     - test_measure_stim (stim_opening_pulse)
