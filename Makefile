@@ -16,6 +16,8 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
+.DELETE_ON_ERROR:
+
 .PHONY: all help pdk build layout sim block crossings test check pending plots clean
 
 all: build
@@ -25,7 +27,8 @@ help:
 	@echo "make check    the project's tests, the layouts, then signoff run on every configuration in signoff/"
 	@echo "make test     the project's tests alone"
 	@echo "make layout   the drawn blocks, from layout/*.tcl to build/layout/*.gds"
-	@echo "make block    one block testbench or a crossing (BENCH=NAME_tb CORNER=typ|slow|fast|fast_low_supply|fast_rc_high|slow_rc_low)"
+	@echo "make block    one block testbench or a crossing (BENCH=NAME_tb CORNER=typ|slow|fast|fast_low_supply|fast_rc_high|slow_rc_low,"
+	@echo "              FLAGS=--schematic for a testbench that probes devices inside a drawn block)"
 	@echo "make crossings  each block's shortest testbench at the corner crossings, into build/crossings"
 	@echo "make plots    the plots in doc/plots"
 	@echo "make pending  the open items"
@@ -65,11 +68,11 @@ sim: pdk $(COSIM) layout $(if $(filter stress,$(BENCH)),$(PROBES))
 
 # One block testbench, or a channel bench at a crossing corner, outside CI
 block: pdk $(COSIM) layout $(PROBES) $(PROBED)
-	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) $(FLAGS)
 
 # Each block's shortest testbench at the corner crossings, outside CI
 CROSSING_BENCHES := bias_enable_tb dac_array_inl_tb hv_cascode_n_stress_tb pmirror_compliance_tb \
-	sink_mirror_trim_tb stack_cycle_tb stack_short_close_tb ls_low_tb ls_mid_tb ls_top_tb comparator_tb
+	sink_mirror_trim stack_cycle_tb stack_short_close_tb ls_low_tb ls_mid_tb ls_top_tb comparator_tb
 CROSSING_CORNERS := slow fast_low_supply fast_rc_high slow_rc_low
 CROSSINGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 

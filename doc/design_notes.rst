@@ -973,3 +973,103 @@ Gaps in the thick-oxide layer
    block, after which 270 failures remained, each a cascode's corner 0.23 um
    of HVI away from the next column's unit, which the merging of a flat copy
    does not close diagonally. Fix: the slot pitch grew from 5.67 to 6.17 um.
+
+Corner crossings
+----------------
+
+Before the corners were closed, each block's shortest testbench was run once
+at the crossings of the specification's ranges, outside CI, by ``make -j3
+crossings`` (``signoff sim benches/blocks.toml BENCH --corner ...`` for each
+pair, with the drawn blocks extracted). Slow and cold is the slow corner (ss,
+12.2 V, 0 C, high resistors and capacitors). Fast and hot at low supply is
+fast_low_supply (ff, 12.2 V, 85 C, low). The passives against the
+transistors are fast_rc_high (ff, 13.4 V, 85 C, high) and slow_rc_low (ss,
+12.2 V, 0 C, low). The runs were made on 2026-12-21 on the design as
+committed, and every block works at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block (testbench)
+     - figure
+     - slow
+     - fast_low_supply
+     - fast_rc_high
+     - slow_rc_low
+   * - bias (bias_enable_tb)
+     - source and sink current within 0.1 % after enable (us)
+     - 1.37, 1.55
+     - 1.49, 1.65
+     - 1.48, 1.64
+     - 1.37, 1.55
+   * - dac_array (dac_array_inl_tb)
+     - INL at nominal matching (LSB)
+     - 0.0002
+     - 0.0001
+     - 0.00001
+     - 0.0002
+   * - hv_cascode_n (hv_cascode_n_stress_tb)
+     - largest voltage across a device (V)
+     - 4.75
+     - 4.62
+     - 5.02
+     - 4.75
+   * - pmirror and hv_cascode_p (pmirror_compliance_tb)
+     - source headroom at 99 % (V), sink output change from 1 V to 3 V (%)
+     - 0.99, 0.034
+     - 0.91, 0.028
+     - 0.91, 0.027
+     - 0.99, 0.034
+   * - sink_mirror (sink_mirror trim bench, extracted)
+     - gain at mid-code, largest trim step error (% of output)
+     - 3.9937, 0.054
+     - 3.9947, 0.048
+     - 3.9947, 0.048
+     - 3.9937, 0.054
+   * - stack_source, stack_sink (stack_cycle_tb)
+     - largest voltage across a device (V)
+     - 4.53
+     - 4.36
+     - 4.75
+     - 4.53
+   * - stack_short (stack_short_close_tb)
+     - largest voltage across a device (V)
+     - 4.73
+     - 4.73
+     - 5.13
+     - 4.76
+   * - ls_low, ls_mid, ls_top (their testbenches)
+     - slowest output rise (ns), largest voltage across a device (V)
+     - 68.4, 4.78
+     - 40.4, 4.61
+     - 34.1, 5.00
+     - 68.4, 4.78
+   * - comparator (comparator_tb)
+     - decisions that match the input, of 6
+     - 6
+     - 6
+     - 6
+     - 6
+
+The p-well junctions stay within 0.074 V of zero bias where they come
+nearest to it (stack_short_close_tb, fast_low_supply), and the hv_cascode_n
+testbench puts 2.06 V on a 1.8 V DAC buffer at fast_rc_high, as the stress
+bench does at the fast corner. The channel's stress bench was also run at
+13.4 V and 0 C on the typical and fast processes (5.33 and 5.34 V), and that
+case is kept as the row peak_stress_cold.
+
+bias_enable_tb rang step to step at fast
+   Seen: the sink current into the testbench's 2 V source alternated between
+   491.5 and 496.9 uA at every time step, so the 0.1 % settling time read
+   40 us, the end of the run (``make block BENCH=bias_enable_tb
+   CORNER=fast_rc_high``). Cause: trapezoidal integration ringing on the
+   stiff node between the sink stack and the ideal source. Fix: the testbench
+   integrates with gear, and the sink current then settles to 0.1 % 1.64 us
+   after enable.
+
+pmirror_compliance_tb takes 15 to 25 minutes under the sign-off's settings
+   Seen: its DC sweep of the sink output needs gmin stepping at almost every
+   point when run through signoff sim, which sets ngbehavior=hsa, and finishes
+   in 19 s by ngspice alone, without that setting, on a copy of the same run
+   deck (typ).
+   No fix: the testbench is outside CI.

@@ -98,6 +98,8 @@ xsink nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sin
 set num_threads=1
 save i(vpsrc) i(vx) i(vsupply) i(esrc_r1) i(esrc_r2) i(vlog) i(vibcmp) v(en) v(nm) v(vbcn) v(vbc) v(sum) v(pm) v(xup.gcg) v(vbn)
 echo "bias_enable_tb: enable rises at 20 us, code 31, trim at mid-code"
+* Gear integration, because trapezoidal rings step to step on the sink current
+option method=gear
 tran 5n 40u 0 5n
 let isrc = i(vpsrc)
 let isink = -i(vx)
