@@ -122,6 +122,16 @@ proc edge {name part side x y} {
 }
 
 # Place a device with its origin at (x, y)
+# Bottom of a row of the five bit devices hung from one top edge
+proc row_bottom {prefix top} {
+    set bottom $top
+    foreach bit {0 1 2 3 4} {
+        set height [expr {[edge $prefix$bit box top 0 0] - [edge $prefix$bit box bottom 0 0]}]
+        set bottom [expr {min($bottom, $top - $height)}]
+    }
+    return $bottom
+}
+
 proc place {name instance x y} {
     global devices
     lassign [dict get $devices $name box] x0 y0 x1 y1
@@ -341,24 +351,12 @@ if {[catch {
     set steer_top [expr {$sum_y - 0.5}]
 
     # Lowest steering device, lowest driver nfet and lowest driver pfet
-    set steer_bottom $steer_top
-    foreach bit {0 1 2 3 4} {
-        set height [expr {[edge steer$bit box top 0 0] - [edge steer$bit box bottom 0 0]}]
-        set steer_bottom [expr {min($steer_bottom, $steer_top - $height)}]
-    }
+    set steer_bottom [row_bottom steer $steer_top]
     set vss_rail [expr {$steer_bottom - 0.8}]
     set driven_top [expr {$vss_rail - 0.8}]
-    set driven_bottom $driven_top
-    foreach bit {0 1 2 3 4} {
-        set height [expr {[edge driven$bit box top 0 0] - [edge driven$bit box bottom 0 0]}]
-        set driven_bottom [expr {min($driven_bottom, $driven_top - $height)}]
-    }
+    set driven_bottom [row_bottom driven $driven_top]
     set drivep_top [expr {$driven_bottom - 1.6}]
-    set drivep_bottom $drivep_top
-    foreach bit {0 1 2 3 4} {
-        set height [expr {[edge drivep$bit box top 0 0] - [edge drivep$bit box bottom 0 0]}]
-        set drivep_bottom [expr {min($drivep_bottom, $drivep_top - $height)}]
-    }
+    set drivep_bottom [row_bottom drivep $drivep_top]
     set vdd_rail [expr {$drivep_bottom - 0.7}]
     set lv_bottom [expr {$vdd_rail - 0.9}]
     set input_y [expr {$drivep_top + 0.5}]

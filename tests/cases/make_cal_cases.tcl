@@ -4,27 +4,10 @@
 # Generates the cal_*.dat cases beside this script. The files are committed
 # with this generator, which writes them again when run.
 
-set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [info script]] case_tables.tcl]
 set logic 1.8
 set common 1.5
 set edge 10e-9
-
-# Piecewise-linear value at an instant
-proc pwl {points instant} {
-    set previous_time [lindex $points 0]
-    set previous_value [lindex $points 1]
-    if {$instant <= $previous_time} {
-        return $previous_value
-    }
-    foreach {t v} [lrange $points 2 end] {
-        if {$instant <= $t} {
-            return [expr {$previous_value + ($v - $previous_value) * ($instant - $previous_time) / ($t - $previous_time)}]
-        }
-        set previous_time $t
-        set previous_value $v
-    }
-    return $previous_value
-}
 
 # Logic step list from pairs of instant and level, with 10 ns edges
 proc steps {pairs} {
@@ -93,56 +76,24 @@ proc calibration {release drifts kept {strobes 6} {done 1} {strobe_length 1.5e-6
     return $signals
 }
 
-proc write_case {name signals {garble {}}} {
-    global here
-    set breaks {}
-    for {set step 0} {$step <= 400} {incr step} {
-        lappend breaks [expr {$step * 0.1e-6}]
-    }
-    dict for {signal points} $signals {
-        foreach {t v} $points {
-            if {$t <= 40e-6} {
-                lappend breaks $t
-            }
-        }
-    }
-    set times [lsort -real -unique $breaks]
-    set out [open [file join $here $name] w]
-    puts $out "time [dict keys $signals]"
-    set row 0
-    foreach t $times {
-        set line [format %.9e $t]
-        dict for {signal points} $signals {
-            append line " " [format %.9e [pwl $points $t]]
-        }
-        incr row
-        if {$garble ne {} && $row == $garble} {
-            set line [string map {e- x-} $line]
-        }
-        puts $out $line
-    }
-    close $out
-    puts "wrote $name ([llength $times] rows)"
-}
-
 # Every decision right, the least drift on the last bit
-write_case cal_reference.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0}]
+write_case cal_reference.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0}] 0.1e-6 40e-6
 
 # Two decisions wrong beyond the margin, one within it, the least drift on trim3
-write_case cal_wrong.dat [calibration 3e-6 {0.150 -0.080 0.012 -0.040 0.030 -0.025} {1 1 0 0 1 1}]
+write_case cal_wrong.dat [calibration 3e-6 {0.150 -0.080 0.012 -0.040 0.030 -0.025} {1 1 0 0 1 1}] 0.1e-6 40e-6
 
 # Strobe falling on the decision edge, as the logic once had it, and the
 # trim settling 20 ns later
-write_case cal_short_strobe.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0} 6 1 1e-6 20e-9]
+write_case cal_short_strobe.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0} 6 1 1e-6 20e-9] 0.1e-6 40e-6
 
 # A value that is not a number
-write_case cal_garbled.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0}] 200
+write_case cal_garbled.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0}] 0.1e-6 40e-6 200
 
 # The last strobe missing
-write_case cal_five_strobes.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0} 5]
+write_case cal_five_strobes.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0} 5] 0.1e-6 40e-6
 
 # cal_done never rises
-write_case cal_no_done.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0} 6 0]
+write_case cal_no_done.dat [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0} 6 0] 0.1e-6 40e-6
 
 # No node column
-write_case cal_no_node.dat [dict remove [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0}] x]
+write_case cal_no_node.dat [dict remove [calibration 2e-6 {0.150 -0.080 0.060 -0.040 0.030 -0.025} {1 0 1 0 1 0}] x] 0.1e-6 40e-6

@@ -4,24 +4,7 @@
 # Generates the stim_*.dat cases beside this script. The files are committed
 # with this generator, which writes them again when run.
 
-set here [file dirname [file normalize [info script]]]
-
-# Piecewise-linear value at an instant
-proc pwl {points instant} {
-    set previous_time [lindex $points 0]
-    set previous_value [lindex $points 1]
-    if {$instant <= $previous_time} {
-        return $previous_value
-    }
-    foreach {t v} [lrange $points 2 end] {
-        if {$instant <= $t} {
-            return [expr {$previous_value + ($v - $previous_value) * ($instant - $previous_time) / ($t - $previous_time)}]
-        }
-        set previous_time $t
-        set previous_value $v
-    }
-    return $previous_value
-}
+source [file join [file dirname [info script]] case_tables.tcl]
 
 # Pulse of a given height between two instants with 10 ns edges
 proc pulse {base height start stop} {
@@ -40,38 +23,6 @@ proc join_pulses {base args} {
     }
     lappend points 1e-3 $base
     return $points
-}
-
-proc write_case {name signals {garble {}}} {
-    global here
-    set breaks {}
-    for {set step 0} {$step <= 900} {incr step} {
-        lappend breaks [expr {$step * 1e-6}]
-    }
-    dict for {signal points} $signals {
-        foreach {t v} $points {
-            if {$t <= 900e-6} {
-                lappend breaks $t
-            }
-        }
-    }
-    set times [lsort -real -unique $breaks]
-    set out [open [file join $here $name] w]
-    puts $out "time [dict keys $signals]"
-    set row 0
-    foreach t $times {
-        set line [format %.9e $t]
-        dict for {signal points} $signals {
-            append line " " [format %.9e [pwl $points $t]]
-        }
-        incr row
-        if {$garble ne {} && $row == $garble} {
-            set line [string map {e- x-} $line]
-        }
-        puts $out $line
-    }
-    close $out
-    puts "wrote $name ([llength $times] rows)"
 }
 
 # Phase of a given current with a switching spike of a given multiple of that
@@ -129,25 +80,25 @@ proc offset {points amount} {
 }
 
 # Sink stronger at full scale, source stronger at code 4
-write_case stim_reference.dat [reference 500e-6 495e-6 64e-6 65e-6 283e-6]
+write_case stim_reference.dat [reference 500e-6 495e-6 64e-6 65e-6 283e-6] 1e-6 900e-6
 
 # The same magnitudes and spikes with source and sink exchanged
-write_case stim_swapped.dat [reference 495e-6 500e-6 65e-6 64e-6 283e-6 2 3]
+write_case stim_swapped.dat [reference 495e-6 500e-6 65e-6 64e-6 283e-6 2 3] 1e-6 900e-6
 
 # Short already closed when the residual is read
-write_case stim_short_early.dat [reference 500e-6 495e-6 64e-6 65e-6 275e-6]
+write_case stim_short_early.dat [reference 500e-6 495e-6 64e-6 65e-6 275e-6] 1e-6 900e-6
 
 # Cathodic pulses of 320 uA for 20 ns, 1 us before each cathodic phase, as the
 # short's opening can give: above half of either level, five times the code-4 one
 write_case stim_opening_pulse.dat [reference 500e-6 495e-6 64e-6 65e-6 283e-6 3 2 \
-    [list [pulse 0 -320e-6 51e-6 51.02e-6] [pulse 0 -320e-6 451e-6 451.02e-6]]]
+    [list [pulse 0 -320e-6 51e-6 51.02e-6] [pulse 0 -320e-6 451e-6 451.02e-6]]] 1e-6 900e-6
 
 # A value that is not a number
-write_case stim_garbled.dat [reference 500e-6 495e-6 64e-6 65e-6 283e-6] 500
+write_case stim_garbled.dat [reference 500e-6 495e-6 64e-6 65e-6 283e-6] 1e-6 900e-6 500
 
 # No supply current columns
 set signals [reference 500e-6 495e-6 64e-6 65e-6 283e-6]
-write_case stim_no_supply.dat [dict remove $signals i_vdd i_vr1 i_vr2]
+write_case stim_no_supply.dat [dict remove $signals i_vdd i_vr1 i_vr2] 1e-6 900e-6
 
 # No drive columns of the logic
-write_case stim_no_drive.dat [dict remove $signals sink_on source_on]
+write_case stim_no_drive.dat [dict remove $signals sink_on source_on] 1e-6 900e-6
