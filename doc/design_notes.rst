@@ -708,6 +708,19 @@ Comparator inputs swapped, as a planted fault
    signoff/stimulator.toml --only faults``, schematic, run before the DAC
    array was drawn).
 
+CI over its 30 minutes
+   Seen: the CI run of commit 6985d8e took 38 minutes on 8 cores, with every
+   row met. Cause: the channel benches ran on ngspice's default sparse
+   solver, and the two cold stress runs of peak_stress_cold (516 s each with
+   KLU) started last, after every other run had ended. Fix: the channel's
+   configuration sets ngspice's KLU solver (stim at typ in 210 s instead of
+   275 s, stress in 516 s instead of 754 s, with the same figures), and
+   peak_stress_cold stands before the rows that only take short benches, so
+   its runs start with the others. The CI run of commit 998d83c then took
+   1662 s on the CI machine, and 13 minutes in a clean clone on the
+   development machine (8 cores, spec group 681 s, one stim run at typ 80 s,
+   where the runs above took 210 s).
+
 Stability and start-up
 ----------------------
 
@@ -753,8 +766,8 @@ signoff/stimulator.toml.
        and ls_ramp_tb, comparator_ramp_tb and the stress bench's ramps cover
        power-up and power-down
 
-On the design as committed (2026-12-21, schematic with the drawn blocks
-extracted) the rows give:
+The CI run of commit 998d83c (2026-12-21, schematic with the drawn blocks
+extracted) gives:
 
 ============================ ====== ====== ====== =========
 row                          typ    slow   fast   limit
@@ -769,8 +782,6 @@ cal_decisions (wrong)        0      0      0      0
 The up and down sweeps of the preamplifier cross at the same input to
 within the sweep's 0.1 mV step, because its cross-coupled half load is half
 the width of its diode load, so the load's conductance never changes sign.
-The cal_decisions figures at slow and fast are from the cal bench on the
-comparator before its n-well junctions took the ps2dn model.
 
 Sink mirror layout
 ------------------
