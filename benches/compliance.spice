@@ -31,12 +31,17 @@ rcal logic_low cal_on 1k
 rpreset logic_low preset 1k
 rstrobe logic_low strobe 1k
 
-* Phases with 5 ns edges: 1 kOhm cycle from 20 us, 5 kOhm cycle from 320 us
+* Phases with 5 ns edges: a 1 kOhm cycle from 20 us, then into 5 kOhm a
+* cathodic-first cycle from 320 us and an anodic-first cycle from 620 us. Each
+* phase reaches its lowest headroom only when it comes first in its cycle.
 vsink sink_s 0 pwl(0 0 20u 0 20.005u {vlogic} 120u {vlogic} 120.005u 0
-+ 320u 0 320.005u {vlogic} 420u {vlogic} 420.005u 0)
++ 320u 0 320.005u {vlogic} 420u {vlogic} 420.005u 0
++ 740u 0 740.005u {vlogic} 840u {vlogic} 840.005u 0)
 vsource source_s 0 pwl(0 0 140u 0 140.005u {vlogic} 240u {vlogic} 240.005u 0
-+ 440u 0 440.005u {vlogic} 540u {vlogic} 540.005u 0)
-vshort short_s 0 pwl(0 0 250u 0 250.005u {vlogic} 300u {vlogic} 300.005u 0)
++ 440u 0 440.005u {vlogic} 540u {vlogic} 540.005u 0
++ 620u 0 620.005u {vlogic} 720u {vlogic} 720.005u 0)
+vshort short_s 0 pwl(0 0 250u 0 250.005u {vlogic} 300u {vlogic} 300.005u 0
++ 550u 0 550.005u {vlogic} 600u {vlogic} 600.005u 0)
 rsink sink_s sink_on 1k
 rsource source_s source_on 1k
 rshort short_s short_on 1k
@@ -52,7 +57,7 @@ vhigh_on high_on 0 pwl(0 0 310u 0 310.1u 1)
 .control
 set num_threads=1
 save v(sink_on) v(source_on) v.xlow.vs_we#branch v.xhigh.vs_we#branch
-tran 0.5u 545u
+tran 0.5u 845u
 let i_low = v.xlow.vs_we#branch
 let i_high = v.xhigh.vs_we#branch
 let sink = v(sink_on)

@@ -64,6 +64,18 @@ Source output resistance 6 MOhm at slow
    Cause: mirror L = 3 um and cascode L = 1 um. Fix: L = 5 um and L = 3 um,
    which give 16.2 MOhm (pmirror_compliance_tb, slow).
 
+Compliance bench missed the source's worst headroom
+   Seen: the compliance bench ran cathodic-first cycles only, so its anodic
+   phase into 5 kOhm started on electrodes already charged the other way and
+   ended near vret + 2.48 V, where an anodic-first phase ends near 9.57 V at
+   12.2 V. Each phase reaches its least headroom only when it comes first.
+   Fix: the bench adds an anodic-first cycle into 5 kOhm after the short, and
+   compliance_pct takes each output's larger change over both orders. At slow
+   the figure went from 0.0255 % (CI run of commit 998d83c) to 0.0391 %, set
+   by the anodic-first source, 494.29 uA against 494.48 uA into 1 kOhm
+   (``signoff sim signoff/stimulator.toml compliance --corner slow``,
+   schematic with the drawn blocks extracted). The run takes 34 s.
+
 nm floated to 6.3 V with enable low
    Cause: the master cascode is cut and leakage from the down path charges nm.
    Fix: a hold diode with an enb switch on nm (the sink mirror's enb port),
