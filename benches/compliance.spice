@@ -31,9 +31,9 @@ rcal logic_low cal_on 1k
 rpreset logic_low preset 1k
 rstrobe logic_low strobe 1k
 
-* Phases with 5 ns edges: a 1 kOhm cycle from 20 us, then into 5 kOhm a
-* cathodic-first cycle from 320 us and an anodic-first cycle from 620 us. Each
-* phase reaches its lowest headroom only when it comes first in its cycle.
+* Phases with 5 ns edges: 1 kOhm cycle from 20 us, 5 kOhm cycles from 320 us
+* (cathodic first) and 620 us (anodic first). A phase has its least headroom
+* only when it comes first.
 vsink sink_s 0 pwl(0 0 20u 0 20.005u {vlogic} 120u {vlogic} 120.005u 0
 + 320u 0 320.005u {vlogic} 420u {vlogic} 420.005u 0
 + 740u 0 740.005u {vlogic} 840u {vlogic} 840.005u 0)

@@ -1,16 +1,5 @@
 #!/usr/bin/env tclsh
 # Stress probes for every transistor of a circuit
-#
-# Usage: stress_probes.tcl OUT TOP PATH FILE...
-# Flattens subcircuit TOP, instantiated in the bench as PATH, from the SPICE
-# FILEs, and writes OUT: .save lines for every probed node, and a .control
-# section that prints peak_v, the largest voltage between any two terminals of
-# any 5 V device over the run, peak_thin_v for 1.8 V devices, and the least and
-# largest reverse voltage of the p-well to deep n-well junctions. With TOP given
-# as "-", the top level of the first FILE (a testbench) is flattened instead.
-# The probes name TOP's port nets by the port names, so the bench must connect
-# each port to a net of the same name, ground included (a node named as the
-# ground port, tied to 0); a probe of a missing net is an ngspice error.
 
 proc fail {message} {
     puts stderr "stress_probes: $message"
@@ -181,7 +170,12 @@ proc voltage {node} {
 }
 
 if {[llength $argv] < 4} {
-    fail "usage: stress_probes.tcl OUT TOP PATH FILE..."
+    fail "usage: stress_probes.tcl OUT TOP PATH FILE...
+  writes to OUT the .save lines and the control section that print peak_v (5 V
+  devices), peak_thin_v (1.8 V devices) and the least and largest reverse bias
+  of the p-well junctions, for subcircuit TOP of the FILEs, instantiated in the
+  bench as PATH, or for the bench's own top level when TOP is -. The bench must
+  name each of TOP's port nets as the port, ground included."
 }
 lassign $argv out top path
 set files [lrange $argv 3 end]
