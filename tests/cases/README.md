@@ -10,6 +10,11 @@ comment, so this list says which of them are generated and by what.
 | inl_*.dat, trim_*.dat | make_inl_cases.tcl (generated) | synthetic INL tables with known INL, mismatch and trim steps |
 | compliance_*.dat | make_compliance_cases.tcl (generated) | synthetic compliance waveforms with known end currents, in both phase orders |
 | stress_tiny.spice, stress_tiny_tb.spice, stress_deck_tb.spice | written by hand | a two-level circuit and its benches for the stress probe tests |
+| results/run/ | copied from the CI run of commit 998d83c (2026-12-21), rows cut | the sign-off tables of nine channel rows and of the sink mirror, and the figure lines of three stress logs; the two report.json files are written by hand with the verdict and area of that run |
+| results/project/ | written by hand | a few rows of the real configurations, and two schematic cells of known device area (11, 100 and 35 um2, and 4 um2) |
+| results/order/ | written by hand | tables whose worst value lies first at one corner and last at another, for upper, lower and two-sided limits |
+| results/broken/ | written by hand from the files above | one damaged input each: garbled, missing or disagreeing rows, a bad report, a stress log without a figure, a datasheet without its marker |
+| results/datasheet.md | written by hand | a datasheet with the three pairs of markers |
 
 Run a generator with `tclsh tests/cases/make_stim_cases.tcl` (and so on) to
 write its files again.

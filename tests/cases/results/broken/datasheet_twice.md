@@ -1,0 +1,18 @@
+# Test datasheet
+
+Text before the tables stays.
+
+<!-- begin generated: results -->
+old results
+<!-- end generated: results -->
+
+Text between the tables stays.
+
+<!-- begin generated: area -->
+<!-- end generated: area -->
+
+<!-- begin generated: stress -->
+<!-- begin generated: results -->
+<!-- end generated: stress -->
+
+Text after the tables stays.
