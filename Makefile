@@ -23,6 +23,8 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 all: build
 
 help:
+	@echo "make build    the default: the logic compiled for the co-simulation, and the stress probes"
+	@echo "make pdk      check that PDK_ROOT (now $(PDK_ROOT)) holds sky130A"
 	@echo "make sim      one bench at one corner through signoff sim (BENCH=$(BENCH) CORNER=$(CORNER) SAMPLES=$(SAMPLES))"
 	@echo "make check    the project's tests, the layouts, then signoff run on every configuration in signoff/"
 	@echo "make test     the project's tests alone"
@@ -33,6 +35,7 @@ help:
 	@echo "make plots    the plots in doc/plots"
 	@echo "make pending  the open items"
 	@echo "make clean    remove build/"
+	@echo "make help     this list"
 
 # Logic compiled for the ngspice co-simulation, and the stress probes
 build: $(COSIM) $(PROBES)
@@ -47,7 +50,7 @@ $(PROBES): scripts/stress_probes.tcl spice/channel.spice spice/logic.spice $(CEL
 
 # The kit, which every simulation and layout needs
 pdk:
-	@test -d $(PDK_ROOT)/sky130A || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A: set PDK_ROOT to the folder that holds it, for example make sim PDK_ROOT=/opt/pdk"; exit 2; }
+	@test -d $(PDK_ROOT)/sky130A || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A: set PDK_ROOT to the folder that holds sky130A, for example export PDK_ROOT=/path/to/pdk, or give it to make as make sim PDK_ROOT=/path/to/pdk"; exit 2; }
 
 # Stress probes of the block testbenches that include them
 $(PROBED): build/blocks/%.probes.spice: benches/blocks/%.spice scripts/stress_probes.tcl $(CELLS)
@@ -62,8 +65,17 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
 # One bench at one corner, nominal matching unless SAMPLES is set
+SIM_TIME_stim       := about 1.5 minutes
+SIM_TIME_stress     := about 5 minutes
+SIM_TIME_cal        := about 2 minutes
+SIM_TIME_compliance := about 1 minute
+SIM_TIME_inl        := under half a minute
+SIM_TIME_settling   := under half a minute
+SIM_TIME_preamp     := under half a minute
+
 sim: pdk $(COSIM) layout $(if $(filter stress,$(BENCH)),$(PROBES))
-	@echo "sim: $(BENCH) at $(CORNER) through signoff sim, which prints nothing until the bench ends (stim takes about 3 minutes)"
+	@echo "sim: the $(BENCH) bench at $(CORNER) through signoff sim, $(or $(SIM_TIME_$(BENCH)),a few minutes) a run;\
+	 it prints nothing until the bench ends"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # One block testbench, or a channel bench at a crossing corner, outside CI
