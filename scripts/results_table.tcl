@@ -89,7 +89,7 @@ proc read_toml {path root} {
         if {[regexp {^\[\[([\w.]+)\]\]$} $line -> name] || [regexp {^\[([\w.]+)\]$} $line -> name]} {
             lappend sections $header $keys
             set header $name
-            set keys [dict create]
+            set keys [dict create file $path]
         } elseif {[regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
             if {[string index $value 0] eq "\[" && ![balanced $value]} {
                 set open_key $key
@@ -379,6 +379,9 @@ proc rows_of {config tables values corners} {
     set rows {}
     foreach table $tables spec $specs {
         set row_name [dict get $spec name]
+        if {[dict exists $spec statistic]} {
+            error "$name: $row_name is judged by a statistic, which this table does not show"
+        }
         set about [expr {[dict exists $spec about] ? [dict get $spec about] : $row_name}]
         if {[dict get $table row] ne $about} {
             error "$name: the table's row '[dict get $table row]' stands where the configuration has $row_name"
@@ -454,7 +457,8 @@ proc rows_of {config tables values corners} {
         if {$unit ne "" && $limit_text ne "no limit"} {
             append limit_text " $unit"
         }
-        lappend rows [list $label $about $limit_text {*}$cells [source_of $config $spec $netlist] $status]
+        set owner [expr {[string match *.limits.toml [dict get $spec file]] ? "specification" : "project"}]
+        lappend rows [list $label $about $limit_text {*}$cells [source_of $config $spec $netlist] $status $owner]
     }
     return $rows
 }
@@ -649,7 +653,7 @@ if {[catch {
         lappend verdicts "[dict get $config name] SIGNOFF [dict get $config report verdict]"
     }
     set results_body "$signature The verdicts were [join $verdicts {, }].\n\n"
-    append results_body [table_text [list Row Figure Limit {*}$corners Source Status] $rows]
+    append results_body [table_text [list Row Figure Limit {*}$corners Source Status {Set by}] $rows]
 
     # Areas of the drawn blocks from their sign-off, the others from the schematic
     set drawn_rows {}

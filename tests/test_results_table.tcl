@@ -73,6 +73,8 @@ check "cal_decisions zero" {[lrange [row $text cal_decisions] 3 5] eq {0 0 0}}
 set cells [row $text "sink_mirror gain"]
 check "sink_mirror gain per corner" {[lrange $cells 3 5] eq {3.9942 3.9937 3.9947}}
 check "sink_mirror gain from its layout" {[lindex $cells 6] eq "extracted layout"}
+check "specification's row" {[lindex [row $text charge_mismatch] 8] eq "specification"}
+check "project's own rows" {[lindex [row $text cal_decisions] 8] eq "project" && [lindex [row $text "sink_mirror gain"] 8] eq "project"}
 check "sink_mirror trim_error range" {[lindex [row $text "sink_mirror trim_error"] 3] eq "0.045427 to 0.071287, 20 samples"}
 check "run and verdicts named" {[string first "from the test run. The verdicts were stimulator SIGNOFF OPEN, sink_mirror SIGNOFF PASS." $text] >= 0}
 
