@@ -18,7 +18,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all help pdk build layout sim block crossings test check pending plots clean
+.PHONY: all help pdk build layout sim block crossings test check pending plots datasheet clean
 
 all: build
 
@@ -32,7 +32,9 @@ help:
 	@echo "make block    one block testbench or a crossing (BENCH=NAME_tb CORNER=typ|slow|fast|fast_low_supply|fast_rc_high|slow_rc_low,"
 	@echo "              FLAGS=--schematic for a testbench that probes devices inside a drawn block)"
 	@echo "make crossings  each block's shortest testbench at the corner crossings, into build/crossings"
-	@echo "make plots    the plots in doc/plots"
+	@echo "make plots    the plots in doc/plots, from the stim and inl benches at typ and a compliance sweep at slow"
+	@echo "make datasheet  the datasheet's results, area and stress tables from a sign-off run"
+	@echo "              (RUN=\"CI run of commit ..., DATE\" RESULTS=build/signoff)"
 	@echo "make pending  the open items"
 	@echo "make clean    remove build/"
 	@echo "make help     this list"
@@ -103,15 +105,36 @@ test: build
 check: test layout
 	tclsh scripts/signoff_all.tcl
 
-# The plots in doc/plots: the stim bench at typ (needs gnuplot) and the layouts
-STIM_DATA := build/signoff/stimulator.sim.stim/spec/stim/typ/stim.dat
+# The plots in doc/plots, each labelled with the commit and day of its run
+PLOT_RUN   = make plots at commit $(shell git rev-parse --short HEAD), $(shell date -u +%F)
+STIM_DATA  := build/signoff/stimulator.sim.stim/spec/stim/typ/stim.dat
+INL_RUN    := build/signoff/stimulator.sim.inl/spec/inl/typ
+SWEEP_RUN  := build/signoff/plots.sim.compliance_sweep/spec/compliance_sweep/slow
+EXTRACTED  := schematic with the drawn blocks extracted
+
 plots: layout
 	$(MAKE) sim BENCH=stim CORNER=typ SAMPLES=0
-	gnuplot -e "data='$(STIM_DATA)'; out='doc/plots/stim_typ.png'; label='stim bench, typ, schematic with the drawn blocks extracted'" scripts/plot_stim.gp
+	$(MAKE) sim BENCH=inl CORNER=typ SAMPLES=0
+	@echo "plots: compliance sweep at slow through signoff sim, about 2 minutes"
+	signoff sim benches/plots.toml compliance_sweep --corner slow --samples 0
+	gnuplot -e "data='$(STIM_DATA)'; out='doc/plots/stim_typ.png'; label='stim bench, typ, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_stim.gp
+	gnuplot -e "data='$(INL_RUN)/inl.dat'; out='doc/plots/inl_typ.png'; label='inl bench, typ, nominal matching, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_inl.gp
+	@mkdir -p build/plots
+	awk '/^half_step_pct = / {print "half", 0.125, $$3} /^trim_step[0-5]_pct = / {bit = substr($$1, 10, 1); print "t" bit, 0.25 * 2 ^ bit, $$3}' \
+	    $(INL_RUN)/post.log > build/plots/trim_steps.dat
+	gnuplot -e "data='build/plots/trim_steps.dat'; out='doc/plots/trim_typ.png'; label='inl bench trim steps at code 31, typ, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_trim.gp
+	gnuplot -e "source='$(SWEEP_RUN)/source.dat'; sink='$(SWEEP_RUN)/sink.dat'; out='doc/plots/compliance_slow.png'; \
+	    label='compliance sweep, slow, trim at mid-code, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_compliance.gp
 	for gds in $(LAYOUTS); do \
 	    klayout -zz -r scripts/layout_png.py -rd gds=$$gds -rd png=doc/plots/$$(basename $$gds .gds)_layout.png \
 	        -rd width=640 -rd height=640 || exit 1; \
 	done
+
+# The datasheet's generated tables, from the tables that signoff run leaves
+RESULTS ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run, for example make datasheet RUN=\"CI run of commit 998d83c, 2026-12-21\" RESULTS=build/signoff"; exit 2; }
+	tclsh scripts/results_table.tcl "$(RUN)" $(RESULTS) doc/datasheet.md
 
 pending:
 	@cat signoff/pending

@@ -1,6 +1,7 @@
 # Stim bench plot
 if (!exists("data") || !exists("out")) { print "plot_stim: give data='DIR/stim.dat' and out='FILE.png' with gnuplot -e"; exit status 2 }
 if (!exists("label")) { label = "" }
+if (exists("run")) { label = label . "\n" . run }
 set terminal pngcairo size 720,420 font ",9"
 set output out
 set multiplot layout 2,1 title label
