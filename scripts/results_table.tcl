@@ -666,7 +666,10 @@ if {[catch {
                 if {![dict exists $config report figures $key]} {
                     error "the report of [dict get $config name] gives no $key"
                 }
-                lappend drawn_rows [list $cell [format %.0f [dict get $config report figures $key]] "layout, [dict get $config name] sign-off"]
+                set path [file join $root [string map [list \{cell\} $cell] [dict get $config schematic]]]
+                set gate [lindex [schematic_area $path $cell] 0]
+                lappend drawn_rows [list $cell [format %.0f [dict get $config report figures $key]] \
+                    "layout, [dict get $config name] sign-off" [format %.0f $gate]]
             }
             continue
         }
@@ -683,7 +686,7 @@ if {[catch {
     lappend schematic_rows [list total {*}[lmap total $totals {format %.0f $total}]]
     set area_body "$signature The blocks not yet drawn are summed from their schematics in spice/.\n\n"
     if {[llength $drawn_rows]} {
-        append area_body [table_text {Block {Area (um2)} Source} $drawn_rows]
+        append area_body [table_text {Block {Area (um2)} Source {MOS gate area in the schematic (um2)}} $drawn_rows]
         append area_body "\n\n"
     }
     append area_body [table_text {Block {MOS gate area (um2)} {MIM capacitor area (um2)} {Poly resistor area (um2)}} $schematic_rows]

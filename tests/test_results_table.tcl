@@ -79,7 +79,7 @@ check "sink_mirror trim_error range" {[lindex [row $text "sink_mirror trim_error
 check "run and verdicts named" {[string first "from the test run. The verdicts were stimulator SIGNOFF OPEN, sink_mirror SIGNOFF PASS." $text] >= 0}
 
 # Areas: the drawn block's from its report, the rest summed from the schematic
-check "sink_mirror area from its sign-off" {[lrange [row $text sink_mirror] 1 2] eq {22435 {layout, sink_mirror sign-off}}}
+check "sink_mirror area from its sign-off" {[lrange [row $text sink_mirror] 1 3] eq {22435 {layout, sink_mirror sign-off} 81}}
 check "mirror_case gate, MIM and resistor area" {[lrange [row $text mirror_case] 1 3] eq {11 100 35}}
 check "switch_case gate area counts m" {[lrange [row $text switch_case] 1 3] eq {4 0 0}}
 check "area total" {[lrange [row $text total] 1 3] eq {15 100 35}}
