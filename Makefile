@@ -115,7 +115,7 @@ EXTRACTED  := schematic with the drawn blocks extracted
 plots: layout
 	$(MAKE) sim BENCH=stim CORNER=typ SAMPLES=0
 	$(MAKE) sim BENCH=inl CORNER=typ SAMPLES=0
-	@echo "plots: compliance sweep at slow through signoff sim, about 2 minutes"
+	@echo "plots: compliance sweep at slow through signoff sim, about a minute"
 	signoff sim benches/plots.toml compliance_sweep --corner slow --samples 0
 	gnuplot -e "data='$(STIM_DATA)'; out='doc/plots/stim_typ.png'; label='stim bench, typ, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_stim.gp
 	gnuplot -e "data='$(INL_RUN)/inl.dat'; out='doc/plots/inl_typ.png'; label='inl bench, typ, nominal matching, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_inl.gp
