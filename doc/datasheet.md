@@ -1,0 +1,317 @@
+# SKY130 biphasic current stimulator channel
+
+The channel drives one working electrode (WE) with biphasic current pulses of
+up to 496 uA against a return electrode held at half the supply. It runs from a
+12.2 to 13.4 V supply and is built from the SKY130 PDK's 5 V (g5v0d10v5) and
+1.8 V devices only. The cathodic phase is sunk by an NMOS mirror and the
+anodic phase sourced by a PMOS mirror, each through a stack of three 5 V
+devices whose WE-end gate follows the electrode (dynamic gate biasing), so no
+device sees more than 5.5 V. A third stack shorts WE to the return rail after
+every cycle. At power-up a successive-approximation search trims the sink
+against the source, so that both phases carry the same charge.
+
+```
+ iref ─► bias ─► dac_array (31 x 4 uA) ─► hv_cascode_n ─► pmirror ─┬─ 4x ─► stack_source ─┐
+                                                                   └─ 1x ─► hv_cascode_p  │
+                                        sink_mirror ◄─────────────────────────┘          ├── we
+                                        └─ 4x + trim ─► x ─► stack_sink ──────────────────┤
+                      comparator ◄── sense, clamp, preset ◄── x      vret ◄── stack_short ─┘
+ clk, code, cathodic, anodic, enable, cal_rst_n ─► logic ─► ls_low, ls_mid, ls_top ─► switches
+```
+
+A 5-bit current-steering DAC sets a reference of 4 uA a step. The reference is
+carried up to the PMOS mirror on vh, whose 4x output feeds the source stack,
+and a 1x copy comes back down to the NMOS mirror, whose 4x output with a 6-bit
+trim feeds the sink stack. The level shifters move the logic's 1.8 V controls
+to the tier of each switch. The DAC array and the sink mirror are drawn in
+Magic, and every other block is a schematic.
+
+## Pins
+
+| Pin | Direction | Domain | Level | Function |
+|---|---|---|---|---|
+| vh | supply | high voltage | 12.2 to 13.4 V, 12.8 V nominal | high-voltage supply |
+| vr2 | supply | high voltage | 2 vh / 3 | upper stack rail |
+| vr1 | supply | high voltage | vh / 3 | lower stack rail |
+| vret | inout | high voltage | vh / 2 | return rail, shared with the return electrode |
+| vdd | supply | logic | 1.62 to 1.98 V, 1.8 V nominal | logic, level shifter and comparator supply |
+| vss | supply | ground | 0 V | ground |
+| iref | input | analog | 4 uA into the pin | reference current |
+| clk | input | logic | 1.8 V CMOS, 1 MHz | calibration and sequencer clock |
+| enable | input | logic | 1.8 V CMOS, high active | biases the channel |
+| cal_rst_n | input | logic | 1.8 V CMOS, low active | calibration reset, whose release starts calibration |
+| cathodic | input | logic | 1.8 V CMOS, high active | cathodic phase request |
+| anodic | input | logic | 1.8 V CMOS, high active | anodic phase request |
+| code[4:0] | input | logic | 1.8 V CMOS | amplitude, 16 uA a step at the electrode |
+| we | inout | high voltage | vss to vh | working electrode |
+| cal_done | output | logic | 1.8 V CMOS | calibration finished |
+
+The logic registers every input on the rising edge of clk. cal_rst_n and
+enable each pass through a two-stage synchroniser, which asserts at once and
+releases on the second edge. The testbenches drive the logic
+inputs through 1 kOhm with 5 ns edges, changing on falling clock edges, and
+iref from a source of 100 MOhm and 5 pF.
+
+## Supplies and limits
+
+The stack rails must track the supply at all times, power-up and power-down
+included: vr1 within 0.3 V of vh / 3, vr2 within 0.3 V of 2 vh / 3, and vret
+within 0.3 V of vh / 2. Each stack device stays within 5.5 V only because its
+tier is a third of vh, and nothing on the chip can hold off a stiff rail that
+is sequenced wrongly. The testbenches derive all three rails from the vh
+source through 10 Ohm and 100 nF each, and ramp the supply up and down over
+100 us (stress bench) or up over 5 us (stim bench). No other sequence has been
+simulated.
+
+| Quantity | Minimum | Maximum | Note |
+|---|---|---|---|
+| vh | 12.2 V | 13.4 V | the stress rows are simulated at 13.4 V |
+| vdd | 1.62 V | 1.98 V | |
+| rail error against its fraction of vh | -0.3 V | 0.3 V | vr1, vr2 and vret, at all times |
+| we | vss | vh | |
+| voltage between two terminals of a 5 V device | | 5.5 V | held by the design, see Stress |
+| temperature | 0 C | 85 C | |
+| clk frequency | | | 1 MHz, the only frequency simulated |
+
+## Power-up and calibration
+
+You power the channel up as follows:
+
+1. Ramp vh with the three rails tracking it, and bring up vdd, iref and clk.
+   The clock must run whenever the channel is enabled.
+2. Hold cal_rst_n low and raise enable. Keep the electrode disconnected from
+   WE, because any current into WE during calibration shifts the trim.
+3. Release cal_rst_n. Calibration starts once both enable and cal_rst_n have
+   passed their synchronisers, and it counts its settling time from the later
+   of the two.
+4. Wait for cal_done. It rises on the 31st rising clock edge after the
+   release (30.9 us in the stim bench at 1 MHz), within the 50 us that the
+   specification allows. Then connect the electrode and start stimulating.
+
+During calibration the channel runs at code 31 whatever the code pins say,
+and the phase pins are ignored. The sequence is given below in clocks, as the
+RTL counts them.
+
+| Step | Clocks | What happens |
+|---|---|---|
+| synchronise cal_rst_n | 2 | |
+| start | 1 | leave the idle state |
+| settle | 4 | WE shorted to vret for 2 clocks, then sink, clamp and preset on, and the source on in the last clock |
+| each of 6 trim bits, from t5 down | 4 | set the bit and preset, integrate for 2 clocks, strobe the comparator and keep or clear the bit |
+
+The edge that ends the last decision turns the source, sink, sense and clamp
+off, holds the trim, turns the half step on and raises cal_done.
+
+While calibrating, source and sink both drive node x, and WE through the sink
+stack. A clamp holds x between about 1.0 and 2.0 V, so WE stays near that
+level too. The search keeps a bit when the node rises, because a higher trim
+adds sink current. A half-step branch (0.125 % of the output) is off during
+every decision and on from the end of the search, so the result rounds to the
+nearest step.
+
+Only cal_rst_n clears the trim and cal_done. To calibrate again, disconnect
+the electrode, pull cal_rst_n low (the stress bench holds it low for 2 us) and
+release it. If enable falls during a search, the search restarts from
+mid-code when enable returns. If enable falls after cal_done, the trim is kept
+and no new search starts.
+
+## Amplitude
+
+The electrode current is 16 uA times the code, 496 uA at code 31. The code is
+registered on every rising clock edge, so a change reaches the output one clock
+later, during a phase too. Change the code between cycles. The stim bench
+changes it 10 us before the next phase, and no shorter lead has been
+simulated.
+
+## Stimulation cycle
+
+A phase runs while its pin is high. The logic registers the phase pins on clk
+and drives the stack one clock later, so each phase starts and ends two rising
+clock edges after its pin changes, and it lasts as long as the pin is high.
+The specification's cycle is cathodic first: 100 us cathodic, a gap of 20 us,
+100 us anodic, and then the short until the 400 us period ends. The sequencer
+pairs the two phases in either order.
+
+The short closes 10 clocks after the second phase of a cycle ends and opens one
+clock before the next drive starts. It never closes in the gap between the two
+phases. If a new phase starts within those 10 clocks, the short is skipped for
+that cycle. After calibration the short stays open until a cycle has run.
+
+Phases are paired by the sequencer, so keep at least one clock between the two
+phases of a cycle. As the RTL is written, two phases with no clock between
+them are seen as one long first phase.
+
+### Special cases
+
+A lone phase. If no second phase starts within 40 clocks of the end of the
+first, the sequencer ends the cycle, closes the short and pairs the next phases
+afresh. The charge of a lone phase is not balanced by the channel, and the
+short then returns WE to vret.
+
+Both phase pins high. The channel treats this as idle: neither stack is driven,
+and a phase in progress ends.
+
+Enable low. The bias copies are cut and neither stack is driven. The short is
+driven by the sequencer alone and is not gated by enable.
+
+The logic's sequence test in Icarus checks the short's delay, a lone phase,
+both pins high, an enable toggle after calibration and a second calibration.
+The other cases in this section are read from the RTL and have not been
+simulated.
+
+## Results
+
+The table below is generated from the tables that `signoff run` leaves for
+each configuration. Each figure is the worst at its corner, or the range over
+the mismatch samples (20 fixed seeds at typ). The corners are typ (tt, 12.8 V,
+37 C), slow (ss, 12.2 V, 0 C, high resistors and capacitors) and fast (ff,
+13.4 V, 85 C, low resistors and capacitors), with vdd at 1.8, 1.62 and
+1.98 V. A row whose name carries a condition in parentheses is simulated at
+that condition at each corner. The channel's rows simulate the schematic of
+every block, with the logic co-simulated, except the DAC array and the sink
+mirror, which are simulated from their extracted layouts (capacitance only).
+The dac_array and sink_mirror rows simulate those blocks alone, from their
+extracted layouts. A stretch row is printed and gates nothing, and a row
+marked open is listed with its reason in the project's open items.
+
+<!-- begin generated: results -->
+Generated by `make datasheet` (scripts/results_table.tcl) from the CI run of commit 998d83c, 2026-12-21. The verdicts were stimulator SIGNOFF OPEN, dac_array SIGNOFF PASS, sink_mirror SIGNOFF PASS.
+
+| Row | Figure | Limit | typ | slow | fast | Source | Status | Set by |
+|---|---|---|---|---|---|---|---|---|
+| charge_mismatch | anodic against cathodic charge at code 31 after calibration | at most 1 % | 0.0029 | 0.0234 | 0.035 | schematic, dac_array and sink_mirror extracted | met | specification |
+| charge_mismatch_mc | the same over mismatch samples at the typical corner | at most 1 % | 0.0131 to 0.2279, 20 samples |  |  | schematic, dac_array and sink_mirror extracted | met | specification |
+| raw_mismatch | source against sink current at code 31 before calibration, reported only | no limit | -0.9166 to 0.3171, 20 samples |  |  | schematic, dac_array and sink_mirror extracted | reported, stretch | specification |
+| residual | electrode voltage after one full-scale cycle, before the short | at most 15 mV | 0.211 | 0.619 | 0.241 | schematic, dac_array and sink_mirror extracted | met | specification |
+| cal_time | reset release to calibration done | at most 50 us | 30.898 | 30.898 | 30.898 | schematic, dac_array and sink_mirror extracted | met | specification |
+| compliance | code-31 current into 5 kOhm against 1 kOhm | at most 3 % | 0.0289 | 0.0255 | 0.034 | schematic, dac_array and sink_mirror extracted | met | specification |
+| peak_stress (vdd=13.4) | largest voltage between two terminals of a stack device | at most 5.5 V | 5.3018 | 5.3498 | 5.2939 | schematic, dac_array and sink_mirror extracted | met | specification |
+| inl | output INL over mismatch samples | at most 0.5 LSB | 0.0252 to 0.1037, 20 samples |  |  | schematic, dac_array and sink_mirror extracted | met | specification |
+| overhead | supply current beyond the load current, cycle average at code 31 | at most 300 uA | 253.52 |  |  | schematic, dac_array and sink_mirror extracted | met | specification |
+| fullscale_typ | full-scale phase current, 496 uA within 2 % | at least 486.1, at most 505.9 uA | 494.97 |  |  | schematic, dac_array and sink_mirror extracted | met | specification |
+| fullscale | full-scale phase current, 496 uA within 5 % | at least 471.2, at most 520.8 uA | 494.97 | 494.78 | 495.13 | schematic, dac_array and sink_mirror extracted | met | specification |
+| model_charge | model against transistors, full-scale charge per phase | at most 2 % | not run yet | not run yet | not run yet | model | open | specification |
+| logic_bench | self-checking bench of the logic around the model | at most 0 | not run yet |  |  | RTL simulation | open | specification |
+| logic_reset | outputs unknown after reset in Icarus | at most 0 | not run yet |  |  | RTL simulation | open | specification |
+| flow_setup | worst setup slack at slow and fast with a 5 % derate | at least 0 ns | not run yet |  |  | routed logic | open | specification |
+| flow_hold | worst hold slack at slow and fast with a 5 % derate | at least 0 ns | not run yet |  |  | routed logic | open | specification |
+| flow_route | violations after detailed routing | at most 0 | not run yet |  |  | routed logic | open | specification |
+| code4_mismatch | mismatch at code 4 after calibration at code 31 | at most 1 % | 0.0822 | 0.1538 | 0.0233 | schematic, dac_array and sink_mirror extracted | met, stretch | specification |
+| mismatch_fine | charge mismatch after calibration | at most 0.3 % | 0.0029 |  |  | schematic, dac_array and sink_mirror extracted | met, stretch | specification |
+| peak_stress_cold (temp=0 vdd=13.4) | largest voltage between two terminals of a stack device, at 13.4 V and 0 C | at most 5.5 V | 5.3271 |  | 5.3427 | schematic, dac_array and sink_mirror extracted | met | project |
+| cal_decisions | trim bits kept against the sign of the node's drift by more than 20 mV, logic delay 10 ns | at most 0 | 0 | 0 | 0 | schematic, dac_array and sink_mirror extracted | met | project |
+| bias_settle | source mirror gate within 5 mV of its level after enable, inside the calibration's four settling clocks | at most 4 us | 0.82881 | 0.80072 | 0.86643 | schematic, dac_array and sink_mirror extracted | met | project |
+| clamp_overshoot | calibration node past its clamp level when 50 uA rails it either way | at most 100 mV | 9.413 | 9.473 | 9.651 | schematic, dac_array and sink_mirror extracted | met | project |
+| preset_error | calibration node against vcm at the end of a 1 us preset from either clamp | at most 10 mV | 1.146 | 1.2386 | 1.1247 | schematic, dac_array and sink_mirror extracted | met | project |
+| preamp_hysteresis | comparator preamplifier with its cross-coupled load, input swept up and down through vcm | at most 1 mV | 0 | 0 | 0 | schematic, dac_array and sink_mirror extracted | met | project |
+| dac_array unit_inl | endpoint-fit INL of the sum current over the 31 units, half of the output's INL limit | at most 0.25 LSB | 0.016134 to 0.088466, 20 samples |  |  | extracted layout | met | project |
+| sink_mirror gain | sink current over the master's at mid-code with the half step on | at least 3.96, at most 4.04 | 3.9942 | 3.9937 | 3.9947 | extracted layout | met | project |
+| sink_mirror trim_error | largest error of a trim step or the half step against its weight, in % of the output | at most 0.125 % | 0.045427 to 0.071287, 20 samples |  |  | extracted layout | met | project |
+<!-- end generated: results -->
+
+The rows set by the project are its own, beside those of the specification.
+They cover the calibration path's start-up, settling and comparator timing,
+and each drawn block alone.
+
+## Curves
+
+![Electrode current and voltage over the stim bench](plots/stim_typ.png)
+
+The stim bench at typ: power-up, calibration, a full-scale cycle and a code-4
+cycle into the electrode model. It was drawn by `make plots` at commit 0530c91
+on 2026-12-21, from the schematic with the drawn blocks extracted.
+
+![Output current and INL against code](plots/inl_typ.png)
+
+Output current and endpoint-fit INL of both outputs at every code, from the
+inl bench at typ with nominal matching and the trim at mid-code. It was drawn
+by `make plots` at commit 0530c91 on 2026-12-21, from the schematic with the
+drawn blocks extracted. The inl row in the results judges the same fit over
+20 mismatch samples.
+
+![Trim steps against their weights](plots/trim_typ.png)
+
+Each trim step of the sink at code 31 over its weight, from the same inl run.
+The steps t0 and t1 and the half step are stacks of 4, 2 and 8 units in series,
+whose body effect leaves them 10 to 19 % short of their weights. The largest
+miss, 0.05 % of the output (t1), is within the 0.125 % that the sink_mirror
+row trim_error allows.
+
+![Output current at code 31 against the WE voltage](plots/compliance_slow.png)
+
+Source and sink current at code 31 against the WE voltage, at the slow corner
+(12.2 V, 0 C) with the trim at mid-code and no calibration, from a DC sweep
+with WE held by the testbench. The dashed lines mark where a full-scale phase
+into the specification's electrode model ends (3.47 V from vret). There both
+outputs are 0.04 % below their current with WE at vret (494.33 against 494.53
+uA for the source, 493.60 against 493.79 uA for the sink). The source stays
+within 1 % of that current up to 11.1 V, and the sink down to 0.4 V. It was
+drawn by `make plots` at commit 0530c91 on 2026-12-21, from the schematic with
+the drawn blocks extracted.
+
+![DAC array layout](plots/dac_array_layout.png)
+![Sink mirror layout](plots/sink_mirror_layout.png)
+
+The DAC array and the sink mirror as their Magic scripts draw them, pictured
+by `make plots`.
+
+## Area
+
+Only the DAC array and the sink mirror are drawn, so the channel has no
+layout area yet. The first table gives each drawn block's area as its sign-off
+measures it. The second gives, for every other block, the sums of its devices'
+dimensions in the schematic (W x L of every transistor, MIM capacitor and poly
+resistor). These sums leave out wiring, wells, guard rings, dummies and
+spacing. The drawn sink mirror takes 3 times its schematic's gate area, and
+the drawn DAC array, with its dummies and steering, 14 times.
+
+<!-- begin generated: area -->
+Generated by `make datasheet` (scripts/results_table.tcl) from the CI run of commit 998d83c, 2026-12-21. The blocks not yet drawn are summed from their schematics in spice/.
+
+| Block | Area (um2) | Source | MOS gate area in the schematic (um2) |
+|---|---|---|---|
+| dac_array | 7652 | layout, dac_array sign-off | 537 |
+| sink_mirror | 22435 | layout, sink_mirror sign-off | 7418 |
+
+| Block | MOS gate area (um2) | MIM capacitor area (um2) | Poly resistor area (um2) |
+|---|---|---|---|
+| bias | 205 | 0 | 0 |
+| hv_cascode_n | 292 | 0 | 0 |
+| pmirror | 7800 | 0 | 0 |
+| hv_cascode_p | 200 | 100 | 0 |
+| stack_source | 355 | 841 | 2345 |
+| stack_sink | 332 | 1384 | 2345 |
+| stack_short | 143 | 1311 | 2345 |
+| ls_low | 20 | 0 | 0 |
+| ls_mid | 40 | 0 | 0 |
+| ls_top | 71 | 0 | 0 |
+| comparator | 1834 | 0 | 0 |
+| total | 11293 | 3636 | 7035 |
+<!-- end generated: area -->
+
+## Stress
+
+The stress bench runs the whole channel at 13.4 V through a power-up over 100
+us, calibrations with 50 uA driven into WE and then drawn from it, a normal
+calibration, a full-scale cycle, cycles with the electrode open, and a
+power-down. It prints peak_v, the largest voltage between any two terminals of
+a 5 V device over the run, which the rows peak_stress and peak_stress_cold
+judge. Beside it, and judged by no row, it prints peak_thin_v, the same for
+the 1.8 V devices, and well_reverse_min, the least reverse bias of any p-well
+to deep n-well junction, where a negative value is forward bias.
+
+<!-- begin generated: stress -->
+Generated by `make datasheet` (scripts/results_table.tcl) from the CI run of commit 998d83c, 2026-12-21.
+
+| Run | peak_v (V) | on | peak_thin_v (V) | on | well_reverse_min (V) | at |
+|---|---|---|---|---|---|---|
+| typ vdd=13.4 | 5.3018 | `xchannel.xcore.xsht.xhpp d-s` | 1.8691 | `xchannel.xcore.xdac.xbufp3 d-g` | -0.12624 | `xchannel.xcore.xsnk.xwellmn3` |
+| slow vdd=13.4 | 5.3498 | `xchannel.xcore.xsht.xms3 d-b` | 1.6736 | `xchannel.xcore.xdac.xbufp4 d-g` | -0.092728 | `xchannel.xcore.xsht.xwell3` |
+| fast vdd=13.4 | 5.2939 | `xchannel.xcore.xbias.xsinkcmp d-s` | 2.0549 | `xchannel.xcore.xdac.xbufp3 d-g` | -0.20823 | `xchannel.xcore.xsnk.xwellmn3` |
+| typ temp=0 vdd=13.4 | 5.3271 | `xchannel.xcore.xsht.xhpp d-s` | 1.8802 | `xchannel.xcore.xdac.xbufp0 d-g` | -0.087263 | `xchannel.xcore.xls_source.xpw2b` |
+| fast temp=0 vdd=13.4 | 5.3427 | `xchannel.xcore.xsht.xhpp d-s` | 2.0692 | `xchannel.xcore.xdac.xbufp1 d-g` | -0.10876 | `xchannel.xcore.xsnk.xwellmn3` |
+<!-- end generated: stress -->
+
+The 1.8 V bit buffers of the DAC see up to 2.07 V at the fast process, above
+the 1.98 V of vdd at that corner, and a p-well junction comes 0.21 V into
+forward bias at fast and 85 C. Neither is a row of the specification.
