@@ -23,7 +23,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 all: build
 
 help:
-	@echo "make build    the default: the logic compiled for the co-simulation, and the stress probes"
+	@echo "make build    the default (also make, make all): the logic compiled for the co-simulation, and the stress probes"
 	@echo "make pdk      check that PDK_ROOT (now $(PDK_ROOT)) holds sky130A"
 	@echo "make sim      one bench at one corner through signoff sim (BENCH=$(BENCH) CORNER=$(CORNER) SAMPLES=$(SAMPLES))"
 	@echo "make check    the project's tests, the layouts, then signoff run on every configuration in signoff/"

@@ -27,8 +27,9 @@ In the CI run of commit 998d83c (2026-12-21), every row of the specification
 that has been built is met. The table gives the worst figure over the three
 corners, or over 20 mismatch samples at typ where it says so, from the
 schematic with the DAC array and the sink mirror extracted. The model's, the
-logic's and the flow's rows have not been run yet. The datasheet's Results
-section gives every row at every corner.
+logic's and the flow's rows have not been run yet. The compliance bench has
+since gained an anodic-first cycle, which that run did not include. The
+datasheet's Results section gives every row at every corner.
 
 | Row | Worst | Limit |
 |---|---|---|

@@ -253,7 +253,7 @@ the drawn blocks extracted.
 ![Sink mirror layout](plots/sink_mirror_layout.png)
 
 The DAC array and the sink mirror as their Magic scripts draw them, pictured
-by `make plots`.
+by `make plots` at commit 0530c91 on 2026-12-21.
 
 ## Area
 
