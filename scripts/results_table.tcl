@@ -49,7 +49,7 @@ proc balanced {text} {
     expr {[regexp -all {\[} $text] == [regexp -all {\]} $text]}
 }
 
-# Strings and arrays become Tcl values; inline tables stay as text
+# Strings and arrays become Tcl values, inline tables stay as text
 proc toml_value {text} {
     set text [string trim $text]
     if {[regexp {^"([^"]*)"$} $text -> string]} {
