@@ -59,9 +59,9 @@ with the former block runner in the first cut of the block).
      - During power-up and power-down, rails that lag vh put 8.3 V on ls_top
        and mp2.
      - major
-     - The datasheet requires vr1, vr2 and vret to track vh/3, 2vh/3 and
-       vh/2 within 0.3 V at all times. Benches derive the rails from the vh
-       source through 10 Ohm and 100 nF.
+     - The datasheet (section Supplies and limits) requires vr1, vr2 and
+       vret to track vh/3, 2vh/3 and vh/2 within 0.3 V at all times.
+       Benches derive the rails from the vh source through 10 Ohm and 100 nF.
      - stress bench (100 us ramps up and down), ls_ramp_tb
    * - R5
      - Enable low cuts the iref diode, so the reference pin charges up; a
