@@ -10,6 +10,8 @@ comment, so this list says which of them are generated and by what.
 | inl_*.dat, trim_*.dat | make_inl_cases.tcl (generated) | synthetic INL tables with known INL, mismatch and trim steps |
 | compliance_*.dat | make_compliance_cases.tcl (generated) | synthetic compliance waveforms with known end currents |
 | stress_tiny.spice, stress_tiny_tb.spice, stress_deck_tb.spice | written by hand | a two-level circuit and its benches for the stress probe tests |
+| flow_timing*.txt, flow_route_*.log, flow_route_*.rpt | written by hand | slack lines of flow/timing.tcl, and routing logs and DRC reports in the form OpenROAD writes them |
+| fake_flow/Makefile | written by hand | a stand-in for the OpenROAD flow that writes those reports, for the tests of flow/run_flow.tcl |
 
 Run a generator with `tclsh tests/cases/make_stim_cases.tcl` (and so on) to
 write its files again.
