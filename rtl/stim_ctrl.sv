@@ -69,8 +69,12 @@ module stim_ctrl (
     // Calibration runs at full scale whatever the code pins say
     assign dac_code = calibrating ? 5'd31 : code_q;
 
+    // Feed the bias from the pin itself
+    // The enable synchroniser is cleared only by enable low, so with enable high at
+    // power-up its output is unknown for two clocks. The bias needs no clock.
+    assign bias_en = enable;
+
     // Drive the stacks only while enabled
-    assign bias_en   = enabled;
     assign source_on = enabled & (cal_source | seq_source);
     assign sink_on   = enabled & (cal_sink | seq_sink);
     assign short_on  = cal_short | seq_short;
