@@ -19,7 +19,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all help pdk build layout sim block crossings flow test check pending plots clean
+.PHONY: all help pdk build layout sim block crossings logic flow test check pending plots clean
 
 all: build
 
@@ -31,6 +31,7 @@ help:
 	@echo "make block    one block testbench or a crossing (BENCH=NAME_tb CORNER=typ|slow|fast|fast_low_supply|fast_rc_high|slow_rc_low,"
 	@echo "              FLAGS=--schematic for a testbench that probes devices inside a drawn block)"
 	@echo "make crossings  each block's shortest testbench at the corner crossings, into build/crossings"
+	@echo "make logic    the logic testbenches around the model in Icarus, with the reset test (seconds)"
 	@echo "make flow     the logic through the OpenROAD flow on sky130hd, into build/flow (about 2 minutes)"
 	@echo "make plots    the plots in doc/plots"
 	@echo "make pending  the open items"
@@ -85,7 +86,10 @@ build/crossings/%.log: $(COSIM) $(LAYOUTS) $(PROBED)
 	signoff sim benches/blocks.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	    --out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
-# The logic through the kit's OpenROAD flow, outside the sign-off
+# The logic testbenches and the flow, outside the sign-off
+logic:
+	tclsh benches/logic/run_logic.tcl
+
 flow: pdk
 	tclsh flow/run_flow.tcl
 

@@ -666,7 +666,7 @@ Calibration decision taken on the edge that dropped the strobe
    time. Fix: the strobe is the OR of its rising-edge register and a
    falling-edge copy of it, so it falls half a clock after the decision, and
    comp now stays valid 511.7 ns past the sampling edge (cal bench, typ). The
-   search keeps its 31 clocks. tb_sequences checks that each of the six
+   search keeps its 31 clocks. The logic bench checks that each of the six
    strobes is 1.5 clocks long and falls on a falling edge, which the old logic
    fails (0 of 6).
 

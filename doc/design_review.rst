@@ -71,7 +71,7 @@ with the former block runner in the first cut of the block).
        cascode is cut), and enable cuts only the copies. The calibration is
        held in reset while enable is low and its settling counts from the
        later of enable and cal_rst_n.
-     - bias_enable_tb, tb_sequences, stim bench (reset released before the
+     - bias_enable_tb, logic bench, stim bench (reset released before the
        bias has settled)
    * - R6
      - The DAC summing node sits at 3.0 to 3.75 V, over the 1.8 V steering
@@ -88,7 +88,7 @@ with the former block runner in the first cut of the block).
      - The short closes 10 clocks after the second phase. The stim bench reads
        the residual 5 us after the phase and gives no residual figure if the
        short's gate is already on.
-     - stim bench, test_measure_stim, tb_sequences
+     - stim bench, test_measure_stim, logic bench
    * - R8
      - ms3's gate follows WE down to 3.23 V while its on level is vr2, so its
        driver spans 5.7 V.
@@ -114,13 +114,13 @@ with the former block runner in the first cut of the block).
      - Only cal_rst_n clears the trim and cal_done. Enable low restarts an
        unfinished search, and after cal_done it keeps the trim and starts
        none.
-     - tb_sequences (enable toggled after calibration)
+     - logic bench (enable toggled after calibration)
    * - S2
      - A lone phase moves the short into the gap of every later cycle.
      - major
      - If no second phase starts within 40 clocks of the end of a first, the
        sequencer ends the cycle, closes the short and pairs afresh.
-     - tb_sequences (lone cathodic phase)
+     - logic bench (lone cathodic phase)
    * - S3
      - mp3's on-state gate rule latches at vr2, so a calibration that starts
        with WE near vh overstresses mp3 (and the mirrored rule mn3).
@@ -199,7 +199,7 @@ with the former block runner in the first cut of the block).
      - The strobe falls on the next falling clock edge, half a clock after
        the sample, so comp stays valid 511.7 ns past the sampling edge (cal
        bench, typ, logic delay 10 ns). The search keeps its 31 clocks.
-     - tb_sequences (strobe length and edge), cal bench with a 10 ns logic
+     - logic bench (strobe length and edge), cal bench with a 10 ns logic
        delay and 10 ns steps, row cal_decisions, and the planted fault with
        the comparator's inputs swapped
    * - C5
