@@ -45,7 +45,20 @@ corner.
 | inl (LSB), 20 samples | at most 0.5 | 0.0375 to 0.1176 | | | inl |
 | raw_mismatch (%), 20 samples, reported | none | -0.5743 to 0.7241 | | | inl |
 | peak_stress (V), at 13.4 V | at most 5.5 | 5.4994 | 5.6186 (missed) | 5.4311 | stress |
-| model_charge, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | | |
+| logic_bench (failed checks) | at most 0 | 0 | | | logic |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | logic |
+| flow_setup (ns), worst of the kit's ss and ff Liberty | at least 0 | 296.658 | | | flow |
+| flow_hold (ns), worst of the kit's ss and ff Liberty | at least 0 | 0.130 | | | flow |
+| flow_route (violations) | at most 0 | 0 | | | flow |
+| model_charge | | not built | | | |
+
+The logic and flow rows come from `signoff sim signoff/stimulator.toml logic flow`,
+run on 2026-12-21. The logic rows are from the RTL in Icarus around the
+real-number model of the channel, and the flow rows from the logic routed by
+the kit's OpenROAD flow, timed with the wires that OpenRCX extracted from it.
+Seven search cases of the logic bench are listed misses in signoff/pending,
+because the model's stack dividers move every calibration decision by about a
+quarter step.
 
 The trim steps at typ (inl bench, nominal matching) are 0.2524, 0.5041,
 1.0071, 2.0111, 4.0136 and 8.0017 % of the output, and the half step
@@ -94,6 +107,8 @@ You need the tools listed under Tools. From the project's root:
 |---|---|
 | `make sim` | the main job: the stim bench (calibration, a full-scale cycle and a code-4 cycle) at the typical corner, through `signoff sim` |
 | `make check` | the tests: the project's own tests, then `signoff run` whole on every configuration in signoff/, then the open items in signoff/pending |
+| `make logic` | the logic testbenches around the model in Icarus, with the reset test, in seconds |
+| `make flow` | the logic through the kit's OpenROAD flow for sky130hd, in build/flow, in about 2.5 minutes |
 
 `make sim BENCH=stress CORNER=fast` runs another bench at another corner, and
 `make test` runs the project's own tests alone. `make block DECK=benches/blocks/NAME.spice CORNER=typ`
@@ -111,6 +126,8 @@ signoff/pending, which `make check` prints.
 | signoff | as installed on the machine |
 | ngspice | 45, with XSPICE d_cosim |
 | Icarus Verilog | 13 |
+| OpenROAD, Yosys | 26Q2 and 0.69, for the flow |
+| OpenROAD-flow-scripts | under FLOW_HOME (default /opt/orfs/flow) |
 | Tcl | 8.6 |
 | SKY130A PDK | under PDK_ROOT (default /opt/pdk) |
 | gnuplot | 6, for `make plots` only |
