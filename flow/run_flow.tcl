@@ -29,7 +29,6 @@ file mkdir $work
 set env(TMPDIR) /tmp
 set make [list make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=[file join $flow_dir config.mk] \
     WORK_HOME=$work NUM_CORES=2]
-set results [file join $work results sky130hd stim_ctrl base]
 set logs [file join $work logs sky130hd stim_ctrl base]
 set reports [file join $work reports sky130hd stim_ctrl base]
 

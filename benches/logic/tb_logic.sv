@@ -48,7 +48,7 @@ module tb_logic;
             full_scale_misses++;
     end
 
-    // Time every strobe of the main channel: 1.5 clocks, falling on a falling edge
+    // Time every strobe of the main channel
     time strobe_rise = 0;
     int  strobes = 0;
     int  strobes_timed = 0;
@@ -150,7 +150,7 @@ module tb_logic;
         int clocks;
         time short_fall;
 
-        // Reset released first: calibration held while enable is low
+        // Release the reset first and hold enable low
         wait_clocks(3);
         cal_rst_n = 1'b1;
         check_held("held with enable low after reset release", 20);
@@ -160,7 +160,7 @@ module tb_logic;
         calibrate("enable last");
         check_held_short_open();
 
-        // A full cycle: 20-clock gap, short 10 clocks after the second phase
+        // Full cycle at code 31 with a 20-clock gap
         electrode_on = 1'b1;
         fork
             phase(1'b1, 100);
@@ -174,11 +174,15 @@ module tb_logic;
         fork
             phase(1'b0, 100);
             begin
+                logic early;
                 @(negedge clk);
                 @(posedge clk);
+                #1;
+                early = source_on;
                 @(posedge clk);
                 #1;
-                check("stacks driven on the second rising edge after the pin", source_on);
+                check("stacks driven on the second rising edge after the pin, not the first",
+                      !early && source_on);
                 in_gap = 1'b0;
                 wait_clocks(50);
                 check_drive("second phase", 1'b0, 31);
