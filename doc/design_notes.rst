@@ -882,7 +882,7 @@ Bias enable unknown after power-up with enable high
    trim 33, charge_mismatch 0.0029 and 0.0028 %, residual 0.211 and
    0.217 mV, cal_time 30.898 us, overhead 253.52 uA, fullscale 494.97 uA
    (``signoff sim signoff/stimulator.toml stim --corner typ --samples 0``).
-   No other bench was run again.
+   The other benches were not compared before and after the change.
 
 Search decisions a quarter step high in the model
    Seen: each of the seven search cases whose sink error lies 0.3 step
