@@ -15,6 +15,9 @@ comment, so this list says which of them are generated and by what.
 | results/order/ | written by hand | tables whose worst value lies first at one corner and last at another, for upper, lower and two-sided limits |
 | results/broken/ | written by hand from the files above | one damaged input each: garbled, missing or disagreeing rows, a bad report, a stress log without a figure, a datasheet without its marker |
 | results/datasheet.md | written by hand | a datasheet with the three pairs of markers |
+| flow_timing*.txt, flow_route_*.log, flow_route_*.rpt | written by hand | slack lines of flow/timing.tcl, and routing logs and DRC reports in the form OpenROAD writes them |
+| logic_*_tb.sv | written by hand | testbenches that pass, fail, print a wrong or no summary, break, hang or stop, for the tests of benches/logic/run_logic.tcl |
+| fake_flow/Makefile | written by hand | a stand-in for the OpenROAD flow that writes those reports, for the tests of flow/run_flow.tcl |
 
 Run a generator with `tclsh tests/cases/make_stim_cases.tcl` (and so on) to
 write its files again.
