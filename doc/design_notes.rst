@@ -406,7 +406,7 @@ Short ms2 and ms3 at 5.6 V when closing on an open WE near 0 V
    Seen: 5.6186 V between gate and body of ms3 at 671.93 us and 5.603 V
    across ms2 (folder run of the stress bench, slow, 13.4 V). Cause: the ms2
    gate sat at vr1 in every state, so ms2 conducted only once ms1 had lifted
-   n1 to vr1 + |Vt|, 5.6 V at slow and cold, while ms3 held n2 at WE. No
+   n1 a threshold above vr1, 5.6 V at slow and cold, while ms3 held n2 at WE. No
    ramp rate of g1 avoids that threshold. Fix: the ms2 gate g2 is switched.
    Open, a weak PMOS holds it at vr1. Closed, a diode-connected PMOS holds it
    one threshold below vr1 against a 1.5 uA sink from short_on, so ms2
