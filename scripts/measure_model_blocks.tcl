@@ -82,7 +82,8 @@ if {[catch {
         }
     }
 
-    # Trim code, half step off, that brings the sink nearest the source
+    # Trim code, half step off, that brings the sink nearest the source, and the
+    # net current left there
     set balance 0
     set best 1e99
     for {set code 0} {$code < 64} {incr code} {
@@ -92,9 +93,9 @@ if {[catch {
                 set share [expr {$share + $weight}]
             }
         }
-        set error [expr {abs($mid * $share - $source)}]
-        if {$error < $best} {
-            set best $error
+        set net [expr {$source - $mid * $share}]
+        if {abs($net) < abs($best)} {
+            set best $net
             set balance $code
         }
     }
@@ -111,6 +112,7 @@ if {[catch {
     }
     puts [format "half_weight = %.7f" $half]
     puts "balance_trim = $balance"
+    puts [format "balance_net_ua = %.4f" $best]
 } message]} {
     fail $message
 }

@@ -80,12 +80,16 @@ progress "operating points of the current path at code 31"
 spice blocks {}
 set blocks [measure measure_model_blocks.tcl \
     {unit_ua source_gain sink_error base_weight weight_t0 weight_t1 weight_t2 weight_t3
-     weight_t4 weight_t5 half_weight balance_trim} blocks.dat]
+     weight_t4 weight_t5 half_weight balance_trim balance_net_ua} blocks.dat]
 
 # Step 2: the calibration node, at the trim that balances the operating points
-set inject_ua 1.0
-progress "calibration node at trim [dict get $blocks balance_trim], $inject_ua uA each way"
-spice node [dict create trim_code [dict get $blocks balance_trim] inject ${inject_ua}u]
+# best, with 1 uA each way beside the current that cancels what remains there
+set cancel [expr {-[dict get $blocks balance_net_ua]}]
+set first [format %.4f [expr {$cancel + 1.0}]]
+set second [format %.4f [expr {$cancel - 1.0}]]
+progress "calibration node at trim [dict get $blocks balance_trim], $first uA and $second uA injected"
+spice node [dict create trim_code [dict get $blocks balance_trim] inject_first ${first}u \
+    inject_second ${second}u]
 set node [measure measure_model_node.tcl {node_pf vcm_v} node.dat]
 
 # Step 3: the model with these parameters, through its calibration and a cycle

@@ -4,9 +4,9 @@
 source [file join [file dirname [info script]] testlib.tcl]
 
 # Block parameters, with the balance on either side of mid-code
-foreach {name error_pct balance} {
-    model_blocks_sink_high.dat 1.0 29
-    model_blocks_sink_low.dat -2.0 41
+foreach {name error_pct balance net} {
+    model_blocks_sink_high.dat 1.0 29 -0.5766
+    model_blocks_sink_low.dat -2.0 41 -0.4092
 } {
     lassign [measure measure_model_blocks.tcl $name] status figures
     check "$name runs" {$status == 0}
@@ -17,6 +17,7 @@ foreach {name error_pct balance} {
         [near $figures weight_t0 0.0025 1e-6] && [near $figures weight_t3 0.02 1e-6] &&
         [near $figures weight_t5 0.08 1e-6] && [near $figures half_weight 0.00125 1e-6]}
     check "$name balances at trim $balance" {[near $figures balance_trim $balance 0]}
+    check "$name leaves $net uA there" {[near $figures balance_net_ua $net 1e-4]}
 }
 
 # Node capacitance, preset level and the node's own current

@@ -3,9 +3,11 @@
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 
-* The bench script sets trim_code (half step off) and inject before this deck.
-* trim_code is the code that balances source and sink in the block operating
-* points, so the node drifts mainly by the injected current.
+* The bench script sets trim_code (half step off), inject_first and
+* inject_second before this deck. trim_code is the code that balances source
+* and sink best in the block operating points, and each injection cancels
+* what remains there, plus or minus a small step, so the node drifts slowly
+* even when the trim cannot balance the sink.
 
 xsupply vh vr2 vr1 vret vdd iref 0 bench_supply t_up=5u
 xcore vh vr2 vr1 vret vdd 0 iref we
@@ -59,10 +61,10 @@ rcal cal_s cal_on 1k
 rsource source_s source_on 1k
 rpreset preset_s preset 1k
 
-* Bench current into WE, of one sign in each integration
+* Bench current into WE, one value in each integration
 * It starts once the sink stack holds WE, because it would charge an open WE
 * during the supply ramp.
-iinject 0 inject pwl(0 0 6u 0 6.1u {inject} 14.5u {inject} 14.6u {-inject})
+iinject 0 inject pwl(0 0 6u 0 6.1u {inject_first} 14.5u {inject_first} 14.6u {inject_second})
 vinject inject we 0
 
 .option abstol=1e-11
