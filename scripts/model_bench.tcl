@@ -75,14 +75,14 @@ proc measure {script required args} {
 
 cd $folder
 
-# Step 1: the DAC, the mirrors and the trim branches at code 31
+# Measure the DAC, the mirrors and the trim branches at code 31
 progress "operating points of the current path at code 31"
 spice blocks {}
 set blocks [measure measure_model_blocks.tcl \
     {unit_ua source_gain sink_error base_weight weight_t0 weight_t1 weight_t2 weight_t3
      weight_t4 weight_t5 half_weight balance_trim balance_net_ua} blocks.dat]
 
-# Step 2: the calibration node, at the trim that balances the operating points
+# Measure the calibration node at the trim that balances the operating points
 # best, with 1 uA each way beside the current that cancels what remains there
 set cancel [expr {-[dict get $blocks balance_net_ua]}]
 set first [format %.4f [expr {$cancel + 1.0}]]
@@ -92,7 +92,7 @@ spice node [dict create trim_code [dict get $blocks balance_trim] inject_first $
     inject_second ${second}u]
 set node [measure measure_model_node.tcl {node_pf vcm_v} node.dat]
 
-# Step 3: the model with these parameters, through its calibration and a cycle
+# Run the model on these parameters through its calibration and a cycle
 set parameters [dict create vh_v $env(SIGNOFF_VDD)]
 foreach name {unit_ua source_gain sink_error base_weight weight_t0 weight_t1 weight_t2
               weight_t3 weight_t4 weight_t5 half_weight} {
@@ -127,13 +127,13 @@ if {[catch {figures::read model.log {trim_code ideal_trim cal_time_us model_cath
     fail $model_figures
 }
 
-# Step 4: one transistor cycle at the model's trim
+# Run one transistor cycle at the model's trim
 set trim [dict get $model_figures trim_code]
 progress "transistor cycle at code 31 and trim $trim"
 spice cycle [dict create trim_code $trim]
 set charge [measure measure_model_charge.tcl {charge_error_pct} model.log cycle.dat]
 
-# Figures
+# Print the figures
 foreach figures [list $blocks $node $model_figures $charge] {
     dict for {name value} $figures {
         puts "$name = $value"

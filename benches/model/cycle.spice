@@ -13,7 +13,8 @@ xcore vh vr2 vr1 vret vdd 0 iref we
 xelectrode we vret electrode_on 0 bench_electrode
 ccomp comp 0 5f
 
-* Code 31, the trim and the half step, ramped with the supply
+* Code 31 and the half step ramped with the supply, the bias enabled after it,
+* and the trim at mid-code, where the logic's reset leaves it, until 8 us
 .param bit5 = {floor(trim_code / 32)}
 .param bit4 = {floor(trim_code / 16) - 2 * floor(trim_code / 32)}
 .param bit3 = {floor(trim_code / 8) - 2 * floor(trim_code / 16)}
@@ -22,18 +23,19 @@ ccomp comp 0 5f
 .param bit0 = {trim_code - 2 * floor(trim_code / 2)}
 vhigh logic_high 0 pwl(0 0 5u {vlogic})
 vlow logic_low 0 0
-rbias logic_high bias_en 1k
+venable bias_s 0 pwl(0 0 5u 0 5.005u {vlogic})
+rbias bias_s bias_en 1k
 rdac4 logic_high dac4 1k
 rdac3 logic_high dac3 1k
 rdac2 logic_high dac2 1k
 rdac1 logic_high dac1 1k
 rdac0 logic_high dac0 1k
-vtrim5 trim5_s 0 pwl(0 0 5u {bit5 * vlogic})
-vtrim4 trim4_s 0 pwl(0 0 5u {bit4 * vlogic})
-vtrim3 trim3_s 0 pwl(0 0 5u {bit3 * vlogic})
-vtrim2 trim2_s 0 pwl(0 0 5u {bit2 * vlogic})
-vtrim1 trim1_s 0 pwl(0 0 5u {bit1 * vlogic})
-vtrim0 trim0_s 0 pwl(0 0 5u {bit0 * vlogic})
+vtrim5 trim5_s 0 pwl(0 0 5u {vlogic} 8u {vlogic} 8.005u {bit5 * vlogic})
+vtrim4 trim4_s 0 pwl(0 0 5u 0 8u 0 8.005u {bit4 * vlogic})
+vtrim3 trim3_s 0 pwl(0 0 5u 0 8u 0 8.005u {bit3 * vlogic})
+vtrim2 trim2_s 0 pwl(0 0 5u 0 8u 0 8.005u {bit2 * vlogic})
+vtrim1 trim1_s 0 pwl(0 0 5u 0 8u 0 8.005u {bit1 * vlogic})
+vtrim0 trim0_s 0 pwl(0 0 5u 0 8u 0 8.005u {bit0 * vlogic})
 rtrim5 trim5_s trim5 1k
 rtrim4 trim4_s trim4 1k
 rtrim3 trim3_s trim3 1k

@@ -15,7 +15,8 @@ xcore vh vr2 vr1 vret vdd 0 iref we
 + trim5 trim4 trim3 trim2 trim1 trim0 half_on cal_on preset strobe comp channel_core
 ccomp comp 0 5f
 
-* Code 31 and the trim, ramped with the supply
+* Code 31 ramped with the supply, and the trim at mid-code, where the logic's
+* reset leaves it, until 5.5 us
 .param bit5 = {floor(trim_code / 32)}
 .param bit4 = {floor(trim_code / 16) - 2 * floor(trim_code / 32)}
 .param bit3 = {floor(trim_code / 8) - 2 * floor(trim_code / 16)}
@@ -29,12 +30,12 @@ rdac3 logic_high dac3 1k
 rdac2 logic_high dac2 1k
 rdac1 logic_high dac1 1k
 rdac0 logic_high dac0 1k
-vtrim5 trim5_s 0 pwl(0 0 5u {bit5 * vlogic})
-vtrim4 trim4_s 0 pwl(0 0 5u {bit4 * vlogic})
-vtrim3 trim3_s 0 pwl(0 0 5u {bit3 * vlogic})
-vtrim2 trim2_s 0 pwl(0 0 5u {bit2 * vlogic})
-vtrim1 trim1_s 0 pwl(0 0 5u {bit1 * vlogic})
-vtrim0 trim0_s 0 pwl(0 0 5u {bit0 * vlogic})
+vtrim5 trim5_s 0 pwl(0 0 5u {vlogic} 5.5u {vlogic} 5.505u {bit5 * vlogic})
+vtrim4 trim4_s 0 pwl(0 0 5u 0 5.5u 0 5.505u {bit4 * vlogic})
+vtrim3 trim3_s 0 pwl(0 0 5u 0 5.5u 0 5.505u {bit3 * vlogic})
+vtrim2 trim2_s 0 pwl(0 0 5u 0 5.5u 0 5.505u {bit2 * vlogic})
+vtrim1 trim1_s 0 pwl(0 0 5u 0 5.5u 0 5.505u {bit1 * vlogic})
+vtrim0 trim0_s 0 pwl(0 0 5u 0 5.5u 0 5.505u {bit0 * vlogic})
 rtrim5 trim5_s trim5 1k
 rtrim4 trim4_s trim4 1k
 rtrim3 trim3_s trim3 1k
