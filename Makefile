@@ -18,7 +18,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all help pdk build layout sim block crossings test check pending plots clean
+.PHONY: all help pdk build layout sim block crossings test check pending plots model-records clean
 
 all: build
 
@@ -31,6 +31,7 @@ help:
 	@echo "              FLAGS=--schematic for a testbench that probes devices inside a drawn block)"
 	@echo "make crossings  each block's shortest testbench at the corner crossings, into build/crossings"
 	@echo "make plots    the plots in doc/plots"
+	@echo "make model-records  the model's long records in doc/model_records.rst, from the model bench at typ"
 	@echo "make pending  the open items"
 	@echo "make clean    remove build/"
 
@@ -100,6 +101,12 @@ plots: layout
 	    klayout -zz -r scripts/layout_png.py -rd gds=$$gds -rd png=doc/plots/$$(basename $$gds .gds)_layout.png \
 	        -rd width=640 -rd height=640 || exit 1; \
 	done
+
+# Long records of the model, on the parameters of the model bench at typ, outside CI
+MODEL_PARAMETERS := build/signoff/stimulator.sim.model/spec/model/typ/model_parameters.txt
+model-records: layout
+	$(MAKE) sim BENCH=model CORNER=typ SAMPLES=0
+	tclsh scripts/model_records.tcl $(MODEL_PARAMETERS)
 
 pending:
 	@cat signoff/pending

@@ -43,6 +43,26 @@ foreach {name cathodic anodic worst} {
     check "$name charge error $worst %" {[near $figures charge_error_pct $worst 1e-4]}
 }
 
+# Records: the worst draw, the trims against the ideal ones, the range of the sweep
+lassign [measure measure_model_records.tcl model_draws_reference.dat model_sweep_reference.dat] \
+    status figures output
+check "records run" {$status == 0}
+check "records INL worst 0.6 LSB, mean 0.2425 LSB, one fail" {[near $figures inl_worst_lsb 0.6 1e-4] &&
+    [near $figures inl_mean_lsb 0.2425 1e-4] && [near $figures inl_fails 1 0]}
+check "records mismatch worst 1.5 % at code 4 of draw 2" {[near $figures mismatch_worst_pct 1.5 1e-4] &&
+    [near $figures mismatch_worst_code 4 0] && [near $figures mismatch_worst_draw 2 0]}
+check "records code 4 mean -0.2625 %, code 31 worst 0.9 %" {
+    [near $figures mismatch_code4_mean_pct -0.2625 1e-4] && [near $figures mismatch_code31_worst_pct 0.9 1e-4]}
+check "records trims 1 below, 1 at, 2 above, worst 2 steps" {[near $figures trim_below_ideal 1 0] &&
+    [near $figures trim_at_ideal 1 0] && [near $figures trim_above_ideal 2 0] &&
+    [near $figures trim_offset_worst 2 0] && [near $figures trim_fails 1 0]}
+check "records list draws 2 and 3 as failed" {[regexp {failed draw 2:} $output] &&
+    [regexp {failed draw 3:} $output] && ![regexp {failed draw [14]:} $output]}
+check "sweep range -7 % to +8 %" {[near $figures range_low_pct -7.0 1e-4] &&
+    [near $figures range_high_pct 8.0 1e-4]}
+check "sweep rounding 0.15 %, one step off" {[near $figures rounding_worst_pct 0.15 1e-4] &&
+    [near $figures rounding_trim_offset_worst 1 0]}
+
 # Broken inputs must fail
 foreach case {
     {measure_model_blocks.tcl model_blocks_no_row.dat}
@@ -57,6 +77,9 @@ foreach case {
     {measure_model_charge.tcl model_twice.log model_cycle_reference.dat}
     {measure_model_charge.tcl model_cathodic_worse.log model_cycle_swapped.dat}
     {measure_model_charge.tcl model_cathodic_worse.log no_such_file.dat}
+    {measure_model_records.tcl model_draws_garbled.dat model_sweep_reference.dat}
+    {measure_model_records.tcl model_draws_reference.dat model_sweep_narrow.dat}
+    {measure_model_records.tcl no_such_file.dat model_sweep_reference.dat}
 } {
     lassign [measure {*}$case] status
     check "[join $case] fails" {$status != 0}

@@ -106,3 +106,72 @@ write_text model_anodic_worse.log [model_log 50.25 48.9555]
 write_text model_garbled.log [string map {50.5 50,5} [model_log 50.5 49.2525]]
 write_text model_no_anodic.log [string map {model_anodic_nc model_anodic} [model_log 50.5 49.2525]]
 write_text model_twice.log "[model_log 50.5 49.2525]model_cathodic_nc = 50.0\n"
+
+# Records: four draws with known INL, mismatch and trims, of which draw 2
+# misses the INL and a mismatch at code 4, and draw 3 ends two steps off
+proc draws_table {{garble 0}} {
+    set text "draw trim ideal inl_source inl_sink"
+    for {set code 1} {$code < 32} {incr code} {
+        append text " mismatch$code"
+    }
+    append text "\n"
+    foreach {draw trim ideal inl_source inl_sink level code4 code31} {
+        1 33 33 0.05 0.05 0.1 0.1 0.1
+        2 30 31 0.6 0.6 -0.2 -1.5 -0.2
+        3 40 38 0.1 0.12 0.3 0.3 0.3
+        4 33 32 0.2 0.1 0.05 0.05 0.9
+    } {
+        set row "$draw $trim $ideal $inl_source $inl_sink"
+        for {set code 1} {$code < 32} {incr code} {
+            if {$code == 4} {
+                append row " $code4"
+            } elseif {$code == 31} {
+                append row " $code31"
+            } else {
+                append row " $level"
+            }
+        }
+        if {$draw == $garble} {
+            set row [string map {0.3 0,3} $row]
+        }
+        append text "$row\n"
+    }
+    return $text
+}
+
+write_text model_draws_reference.dat [draws_table]
+write_text model_draws_garbled.dat [draws_table 3]
+
+# Sweep of the sink error from -10 % to +10 %: the trim ends at 63 below -7 %
+# and at 0 above +7 %, at most 1 % remains from -7 % to +8 %, and inside the
+# trim range at most 0.15 % remains with one point a step off
+proc sweep_table {low high} {
+    set text "sink_error_pct trim ideal mismatch31_pct\n"
+    set mismatch {-10 -3.2 -9 -2.2 -8 -1.2 -7 -0.2 8 0.5 9 1.3 10 2.3}
+    for {set error $low} {$error <= $high} {incr error} {
+        if {$error <= -7} {
+            set trim 63
+            set ideal 63
+        } elseif {$error >= 7} {
+            set trim 0
+            set ideal 0
+        } else {
+            set ideal [expr {32 - 4 * $error}]
+            set trim [expr {$error == 2 ? $ideal + 1 : $ideal}]
+        }
+        if {[dict exists $mismatch $error]} {
+            set value [dict get $mismatch $error]
+        } elseif {$error == 3} {
+            set value -0.15
+        } elseif {$error >= 7} {
+            set value 0.4
+        } else {
+            set value [expr {$error % 2 ? 0.1 : -0.1}]
+        }
+        append text "$error.0 $trim $ideal $value\n"
+    }
+    return $text
+}
+
+write_text model_sweep_reference.dat [sweep_table -10 10]
+write_text model_sweep_narrow.dat [sweep_table -3 3]

@@ -9,7 +9,7 @@ comment, so this list says which of them are generated and by what.
 | cal_*.dat | make_cal_cases.tcl (generated) | synthetic calibration waveforms with known decisions and node drifts |
 | inl_*.dat, trim_*.dat | make_inl_cases.tcl (generated) | synthetic INL tables with known INL, mismatch and trim steps |
 | compliance_*.dat | make_compliance_cases.tcl (generated) | synthetic compliance waveforms with known end currents |
-| model_*.dat, model_*.log | make_model_cases.tcl (generated) | synthetic block operating points, calibration node waveforms, transistor cycles and model outputs with known gains, capacitance and charges |
+| model_*.dat, model_*.log | make_model_cases.tcl (generated) | synthetic block operating points, calibration node waveforms, transistor cycles, model outputs and model records with known gains, capacitance, charges, trims and ranges |
 | stress_tiny.spice, stress_tiny_tb.spice, stress_deck_tb.spice | written by hand | a two-level circuit and its benches for the stress probe tests |
 
 Run a generator with `tclsh tests/cases/make_stim_cases.tcl` (and so on) to
