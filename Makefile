@@ -19,7 +19,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all help pdk build layout sim block crossings logic flow test check pending plots datasheet clean
+.PHONY: all help pdk build layout sim block crossings logic flow test check pending plots datasheet model-records clean
 
 all: build
 
@@ -38,6 +38,7 @@ help:
 	@echo "make plots    the plots in doc/plots, from the stim and inl benches at typ and a compliance sweep at slow"
 	@echo "make datasheet  the datasheet's results, area and stress tables from a sign-off run"
 	@echo "              (RUN=\"CI run of commit ..., DATE\" RESULTS=build/signoff)"
+	@echo "make model-records  the model's long records in doc/model_records.rst, from the model bench at typ"
 	@echo "make pending  the open items"
 	@echo "make clean    remove build/"
 	@echo "make help     this list"
@@ -145,6 +146,12 @@ RESULTS ?= build/signoff
 datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: name the run, for example make datasheet RUN=\"CI run of commit 998d83c, 2026-12-21\" RESULTS=build/signoff"; exit 2; }
 	tclsh scripts/results_table.tcl "$(RUN)" $(RESULTS) doc/datasheet.md
+
+# Long records of the model, on the parameters of the model bench at typ, outside CI
+MODEL_PARAMETERS := build/signoff/stimulator.sim.model/spec/model/typ/model_parameters.txt
+model-records: layout
+	$(MAKE) sim BENCH=model CORNER=typ SAMPLES=0
+	tclsh scripts/model_records.tcl $(MODEL_PARAMETERS)
 
 pending:
 	@cat signoff/pending
