@@ -69,9 +69,9 @@ signoff/pending, which `make check` prints.
 | schematic | spice/ | one hand-written subcircuit for each block, and the channel top |
 | layout | layout/ | the Magic scripts that draw the DAC array and the sink mirror |
 | RTL | rtl/ | the calibration sequencer, the phase sequencer and the co-simulation wrapper |
-| model | model/ | the real-number SystemVerilog model (not built yet) |
-| benches | benches/ | the channel benches, the block testbenches in benches/blocks/ and the drawn blocks' benches |
-| flow | flow/ | the OpenROAD flow of the logic (not built yet) |
+| model | model/ | the real-number SystemVerilog model, around the RTL |
+| benches | benches/ | the channel benches, the model and logic benches, the block testbenches in benches/blocks/ and the drawn blocks' benches |
+| flow | flow/ | the OpenROAD flow of the logic on sky130hd |
 | sign-off | signoff/ | the configurations that `signoff` judges, and the open items |
 
 ## Tools
@@ -85,6 +85,7 @@ signoff/pending, which `make check` prints.
 | Magic | 8.3, layout and extraction |
 | Netgen | 1.5, LVS |
 | KLayout | 0.30, DRC and the layout plots |
+| OpenROAD, Yosys and OpenROAD-flow-scripts | as installed (FLOW_HOME, default /opt/orfs/flow), for the flow bench |
 | SKY130A PDK | under PDK_ROOT (default /opt/pdk) |
 | gnuplot | 6, for `make plots` only |
 

@@ -154,10 +154,58 @@ and a phase in progress ends.
 Enable low. The bias copies are cut and neither stack is driven. The short is
 driven by the sequencer alone and is not gated by enable.
 
-The logic's sequence test in Icarus checks the short's delay, a lone phase,
-both pins high, an enable toggle after calibration and a second calibration.
-The other cases in this section are read from the RTL and have not been
-simulated.
+The logic bench (`make logic`, and the row logic_bench) runs these cases on
+the RTL around the real-number model in Icarus: the short's delay after the
+second phase and its opening before the drive, the short open in every gap, a
+lone phase, both pins high, enable low before, during and after a search,
+cal_rst_n pulled low mid-phase and mid-search, and the search itself at 80
+source-to-sink errors across the trim range. The transistor benches run only
+the normal sequence, a second calibration and an open electrode (stress
+bench).
+
+## Real-number model
+
+For chip-level simulations the channel has a real-number SystemVerilog model,
+model/stim_model.sv, with the pins of the channel but for the supplies, iref
+and we. It instantiates the channel's own logic (rtl/) unchanged around
+model/channel_model.sv, which steps every 10 ns. The input electrode_on
+connects the bench's electrode model (10 MOhm and 100 nF at each electrode,
+tissue_kohm between them) to WE, as the testbenches' switch does. The model
+computes the DAC current per code, the source and sink gains with the six trim
+branches and the half step, the calibration node's drift with its clamp and
+preset, the comparator's decision, and the electrode charge and residual of
+each phase. The variables u_channel.i_we_ua (electrode current, positive when
+the source drives), we_v, x_v, i_source_ua and i_sink_ua can be probed by
+hierarchical name.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| unit_ua | 4.0 | DAC unit current (uA) |
+| source_gain | 4.0 | source current over DAC current |
+| sink_error | 0.0 | sink against source with the trim at 32 and the half step on |
+| base_weight, weight_t0 to weight_t5, half_weight | 0.91875, 0.0025 to 0.08, 0.00125 | sink base, trim branches and half step, as shares of 4x |
+| node_pf | 5.0 | calibration node and WE with the electrode off (pF) |
+| vcm_v, comp_offset_mv | 1.5, 0 | preset level, and the comparator's trip point above it |
+| vh_v, tissue_kohm | 12.8, 5.0 | supply (vret is half of it), and the tissue between the electrodes |
+
+The model leaves out the outputs' compliance and output resistance, the
+switching charge at the phase edges and the comparator's noise. The model
+bench (row model_charge) takes the parameters from block simulations at each
+corner, runs the model's calibration and a code-31 cycle, and compares each
+phase's charge with a transistor cycle at the same trim. `make model-records`
+runs the model over every code and 1000 mismatch draws, and writes
+doc/model_records.rst.
+
+## Logic and flow
+
+The logic (rtl/stim_ctrl.sv and the three modules under it) goes through the
+PDK's stock OpenROAD flow on sky130hd by `make flow` (flow/), timed at the
+slow and fast Liberty corners with a 5 % derate and the wires that OpenRCX
+extracts from the routed block. The Liberty corners are ss_n40C_1v60 and
+ff_100C_1v95. Its figures are in the results (rows flow_setup, flow_hold and
+flow_route). In a run of `signoff sim signoff/stimulator.toml flow` on
+2026-12-21 the routed logic had a cell area of 2853 um2 at 39 % utilisation.
+The flow's outputs stay in build/.
 
 ## Results
 
