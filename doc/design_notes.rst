@@ -16,8 +16,9 @@ and its corner:
   that does not say otherwise, or through ``signoff sim benches/blocks.toml
   NAME_tb --corner ...`` (``make block BENCH=NAME_tb CORNER=...``), which takes
   each corner's own, where the figure says so;
-- a channel bench (stim, stress, compliance, inl, cal, settling, preamp), run
-  by ``signoff sim signoff/stimulator.toml BENCH --corner ... --samples 0``;
+- a channel bench (stim, stress, compliance, inl, cal, settling, preamp,
+  model), run by ``signoff sim signoff/stimulator.toml BENCH --corner ...
+  --samples 0``;
 - a folder run: a copy of such a sign-off run folder, run by ``ngspice -b
   run.sp`` with measurements added (maxima in time windows, crossing times),
   to locate a peak or try a size; these copies are not kept.
@@ -771,6 +772,177 @@ within the sweep's 0.1 mV step, because its cross-coupled half load is half
 the width of its diode load, so the load's conductance never changes sign.
 The cal_decisions figures at slow and fast are from the cal bench on the
 comparator before its n-well junctions took the ps2dn model.
+
+Real-number model
+-----------------
+
+The model is the channel in real numbers around the logic of rtl/, which it
+instantiates unchanged. model/channel_model.sv holds the analog channel and
+model/stim_model.sv the chip, with the instances u_ctrl (stim_ctrl) and
+u_channel (channel_model). It steps every 10 ns in Icarus. Each relation is
+one line of channel_model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - relation
+     - in the model
+   * - DAC current
+     - unit_ua for each unit of the set bits, each unit with its own error
+       (zero unless a testbench draws it)
+   * - source
+     - source_gain times the DAC current while the source stack is on
+   * - sink
+     - source_gain (1 + sink_error) S(trim, half) / S(32, 1) times the DAC
+       current while the sink stack is on, where S is base_weight plus the
+       weights of the set trim bits and of the half step
+   * - calibration node
+     - with the electrode off, the net current on node_pf, pulled to vret
+       through the 16 MOhm of the stacks' dividers. The preset ties it to
+       vcm_v, and while cal is high it is clamped between 1.0 and 2.0 V.
+   * - comparator
+     - decides x - vcm_v > comp_offset_mv as the strobe rises, and holds the
+       decision on comp while the strobe is high
+   * - electrode
+     - 10 MOhm in parallel with 100 nF at each electrode and 5 kOhm of
+       tissue, on WE while electrode_on is high. The closed short is 1 kOhm
+       to vret.
+
+The current sources have no compliance limit and no output resistance, the
+phase edges carry no switching charge, and the divider capacitors and the
+comparator's noise are left out. The short's 1 kOhm is a round value, not a
+measured one. It sets only how fast the electrode discharges after a cycle.
+
+The model bench (``model``, scripts/model_bench.tcl) takes the parameters at
+each corner from the blocks, through the corner's models and the extracted
+DAC array and sink mirror. Operating points of the current path at code 31
+(benches/model/blocks.spice) give the DAC unit, the source gain and the
+sink's gain and trim weights, with psrc held 3 V below vh and x at 1.5 V.
+A transient of the channel core in the calibration's configuration
+(benches/model/node.spice) gives the node capacitance from two integrations,
+and vcm from the preset. Its bench current into WE cancels the net current
+that the operating points leave at the deck's trim, plus 1 uA in the first
+integration and minus 1 uA in the second.
+The model then calibrates and runs a code-31 cycle in Icarus, and one
+transistor cycle at the model's trim (benches/model/cycle.spice) gives the
+charges that the row model_charge compares. The row model_mismatch holds the
+model's own charge mismatch after its calibration to 1 %.
+
+The figures below are from ``signoff sim signoff/stimulator.toml model
+--corner ... --samples 0`` (2026-12-21, schematic with the drawn blocks
+extracted). The transistors' trims are from the cal bench of the same day
+(``signoff sim signoff/stimulator.toml cal --corner ... --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - DAC unit (uA)
+     - 3.9895
+     - 3.9882
+     - 3.9901
+   * - source gain
+     - 4.0001
+     - 4.0000
+     - 4.0004
+   * - sink against source at trim 32, half step on (%)
+     - -0.150
+     - -0.164
+     - -0.134
+   * - t0 and half step weights (% of the mid-code output)
+     - 0.211, 0.102
+     - 0.208, 0.100
+     - 0.213, 0.103
+   * - calibration node (pF)
+     - 4.55
+     - 4.95
+     - 4.23
+   * - vcm (V)
+     - 1.565
+     - 1.655
+     - 1.477
+   * - trim after the model's calibration, and the cal bench's
+     - 33, 33
+     - 33, 33
+     - 33, 33
+   * - model charge mismatch after calibration, model_mismatch (%)
+     - 0.045
+     - 0.029
+     - 0.063
+   * - model cathodic and anodic charge (nC)
+     - 49.481, 49.458
+     - 49.457, 49.442
+     - 49.501, 49.470
+   * - transistor cathodic and anodic charge at that trim (nC)
+     - 49.497, 49.496
+     - 49.472, 49.482
+     - 49.521, 49.504
+   * - model against transistors, charge_error_pct (%)
+     - 0.076
+     - 0.080
+     - 0.068
+   * - CPU time of the bench (s)
+     - 33
+     - 38
+     - 33
+
+The CPU time is the user and system time of the whole ``signoff sim``
+command, with two such runs at a time on the machine. The model's phases come
+out 0.03 to 0.08 % below the transistors'. Where that difference comes from
+was not analysed.
+
+``make model-records`` runs the model over 1000 mismatch draws and over the
+whole trim range on the parameters of the typ run, and writes the Model
+records document and its plot.
+
+Block operating points read before any analysis
+   Seen: ``Error: RHS "v(vr1)" invalid`` in a folder run of the model
+   bench's operating point deck, whose first setting read v(vr1) before any
+   analysis had run, so its trim switches were not set. The figures were
+   right only because the deck's DC values were that setting. ngspice -b
+   still exits with 0 after errors in its control section. Fix: an operating
+   point first, and the bench fails on any error line in an ngspice log.
+
+Node capacitance moved 2.6 % with the integration time
+   Seen: 4.454 pF with the integrations at 9 and 12 us, 4.569 pF at 12 and
+   15 us (typ). Cause: the node's own current was still settling. A folder
+   run of the node deck with no bench current and a preset every 4 us gave
+   0.537 uA of net current in the first integration at 9 us and 0.488 uA
+   from 13 us on, and 0.05 uA against the 2 uA between the two integrations
+   is 2.5 %. Fix: the integrations start at 12 and 15 us.
+
+Node deck failed when the trim could not balance the sink
+   Seen: ``too few points to fit after the preset opens`` from the node
+   deck under the planted fault below. Cause: the deck ran at the trim that
+   balances the operating points best, trim 0, where 15.7 uA of net current
+   moves the node by the fit's 80 mV within about 25 ns. Fix: the bench current
+   cancels the net current that the operating points leave at that trim,
+   plus or minus 1 uA, so the node drifts slowly whatever the sink's error.
+
+Cycle deck stopped during the supply ramp
+   Seen: ``Timestep too small`` at 4.6 us, in the ramp, in the cycle deck
+   at fast under the planted fault below (trim 0), with the bias enabled
+   through the ramp. The same deck finished at typ and slow, and at fast on
+   the design without the fault. The cause was not found. Fix in the bench:
+   the bias is enabled once the supply is up, as the logic does, and the
+   trim takes its code at 8 us from mid-code, where the logic's reset leaves
+   it. The deck then finishes at fast with and without the fault.
+
+Source mirror copy with a finger too many, as a planted fault
+   tests/faults/pmirror_copy_finger.patch gives the second device of the
+   source mirror's 1x copy five fingers of 25 um instead of four. The copy
+   into the sink master is then 1.125x, the sink runs 12.3 % above the
+   source at mid-code, beyond the 8 % that the trim can take away, and the
+   model's calibration ends at trim 0 with 3.219 %, 3.206 % and 3.232 % of
+   charge mismatch at typ, slow and fast, so model_mismatch fails. The model
+   still follows the transistors (model_charge 0.076 %, 0.080 % and 0.068 %).
+   These figures are from the faulted half of ``signoff run
+   signoff/stimulator.toml --only faults`` (2026-12-21, on two cores). Its
+   clean half, which runs every row of the configuration, did not finish
+   within the check's 60 minutes on two cores, so that run gave no verdict.
 
 Sink mirror layout
 ------------------
