@@ -23,24 +23,29 @@ source, the curves and the area.
 
 ## Results
 
-In the CI run of commit 998d83c (2026-12-21), every row of the specification
-that has been built is met. The table gives the worst figure over the three
-corners, or over 20 mismatch samples at typ where it says so, from the
-schematic with the DAC array and the sink mirror extracted. The model's, the
-logic's and the flow's rows have not been run yet. The compliance bench has
-since gained an anodic-first cycle, which that run did not include. The
-datasheet's Results section gives every row at every corner.
+In the CI run of commit 2a5d6e4 (2026-12-21), `signoff run` ended SIGNOFF PASS
+for the channel, the DAC array and the sink mirror. The table gives the worst
+figure over the three corners, or over 20 mismatch samples at typ where it
+says so. The channel's figures come from the schematic with the DAC array and
+the sink mirror extracted, the model's from the real-number model against
+those transistors, the logic's from RTL simulation in Icarus and the flow's
+from the routed logic. The datasheet's Results section gives every row at
+every corner.
 
 | Row | Worst | Limit |
 |---|---|---|
 | charge mismatch after calibration | 0.035 %, and 0.23 % over 20 samples | 1 % |
-| residual electrode voltage | 0.62 mV | 15 mV |
+| residual electrode voltage | 0.61 mV | 15 mV |
 | calibration time | 30.9 us | 50 us |
-| compliance, 5 kOhm against 1 kOhm | 0.034 % | 3 % |
+| compliance, 5 kOhm against 1 kOhm | 0.044 % | 3 % |
 | peak stress at 13.4 V | 5.35 V | 5.5 V |
 | output INL, 20 samples | 0.10 LSB | 0.5 LSB |
 | supply current beyond the load, typ | 253.5 uA | 300 uA |
 | full-scale current | 494.8 to 495.1 uA | 471.2 to 520.8 uA |
+| model against transistors, charge per phase | 0.080 % | 2 % |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |
+| setup and hold slack at slow and fast, 5 % derate | 296.66 ns, 0.130 ns | at least 0 |
+| routing violations | 0 | 0 |
 
 ## Running it
 
