@@ -120,7 +120,7 @@ and no new search starts.
 The electrode current is 16 uA times the code, 496 uA at code 31. The code is
 registered on every rising clock edge, so a change reaches the output one clock
 later, during a phase too. Change the code between cycles. The stim bench
-changes it 10 us before the next phase, and no shorter lead has been
+changes it 10 us before the next phase, and no shorter interval has been
 simulated.
 
 ## Stimulation cycle
