@@ -943,6 +943,9 @@ Source mirror copy with a finger too many, as a planted fault
    signoff/stimulator.toml --only faults`` (2026-12-21, on two cores). Its
    clean half, which runs every row of the configuration, did not finish
    within the check's 60 minutes on two cores, so that run gave no verdict.
+   A whole ``signoff run signoff/stimulator.toml`` of a merged copy of the
+   project on all eight cores (2026-12-21) reported the fault caught by
+   model_mismatch, with 3.2064 to 3.2323 % over the three corners.
 
 Sink mirror layout
 ------------------
