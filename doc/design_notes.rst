@@ -732,7 +732,12 @@ CI over its 30 minutes
    its runs start with the others. The CI run of commit 998d83c then took
    1662 s on the CI machine, and 13 minutes in a clean clone on the
    development machine (8 cores, spec group 681 s, one stim run at typ 80 s,
-   where the runs above took 210 s).
+   where the runs above took 210 s). With the model, logic and flow benches
+   and three planted faults, CI in a clean clone here took 12 min 50 s for
+   commit 2a5d6e4 (spec group 579 s, faults 148 s) and 17 min 52 s for commit
+   3df7d6c (spec group 760 s, faults 266 s, the same figures). The spec group
+   is bound by CPU time: the 20 stim samples and the five stress runs (320 to
+   420 s each) take most of it.
 
 Stability and start-up
 ----------------------
