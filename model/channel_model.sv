@@ -120,6 +120,21 @@ module channel_model #(
         return sink_gain(code_trim, half) * dac_current(code);
     endfunction
 
+    // Trim nearest to balance at code 31, half step on
+    function automatic int ideal_trim();
+        real best = 1e9;
+        int  chosen = 0;
+        for (int candidate = 0; candidate < 64; candidate++) begin
+            real error = sink_current(5'd31, candidate[5:0], 1'b1) - source_current(5'd31);
+            if (error < 0) error = -error;
+            if (error < best) begin
+                best = error;
+                chosen = candidate;
+            end
+        end
+        return chosen;
+    endfunction
+
     // Comparator: the latch decides as the strobe rises and holds while it is high
     always @(posedge strobe) decision = x_v - vcm_v > comp_offset_mv * 1e-3;
     assign comp = strobe & decision;

@@ -87,22 +87,6 @@ module model_tb #(
         done_cycle = 1'b1;
     end
 
-    // Trim nearest to balance at code 31, over the whole range
-    function automatic int ideal_trim();
-        real best = 1e9;
-        int  chosen = 0;
-        for (int candidate = 0; candidate < 64; candidate++) begin
-            real error = u_model.u_channel.sink_current(5'd31, candidate[5:0], 1'b1)
-                         - u_model.u_channel.source_current(5'd31);
-            if (error < 0) error = -error;
-            if (error < best) begin
-                best = error;
-                chosen = candidate;
-            end
-        end
-        return chosen;
-    endfunction
-
     real release_time, cathodic_nc, anodic_nc, gap_nc, mean_nc, fullscale_ua;
 
     initial begin
@@ -121,7 +105,7 @@ module model_tb #(
         join_any
         disable fork;
         $display("trim_code = %0d", u_model.trim);
-        $display("ideal_trim = %0d", ideal_trim());
+        $display("ideal_trim = %0d", u_model.u_channel.ideal_trim());
         $display("cal_time_us = %.3f", ($realtime - release_time) * 1e-3);
 
         // Electrode on, then one cathodic-first cycle at code 31

@@ -98,22 +98,6 @@ module records_tb #(
         trim = u_model.trim;
     endtask
 
-    // Trim nearest to balance at code 31, half step on
-    function automatic int ideal_trim();
-        real best = 1e9;
-        int  chosen = 0;
-        for (int candidate = 0; candidate < 64; candidate++) begin
-            real error = u_model.u_channel.sink_current(5'd31, candidate[5:0], 1'b1)
-                         - u_model.u_channel.source_current(5'd31);
-            if (error < 0) error = -error;
-            if (error < best) begin
-                best = error;
-                chosen = candidate;
-            end
-        end
-        return chosen;
-    endfunction
-
     // Largest endpoint-fit INL over the codes, in steps of the endpoint line
     function automatic real endpoint_inl(input int output_sink, input int trim);
         real currents [0:31];
@@ -150,7 +134,7 @@ module records_tb #(
             -> u_model.u_channel.refresh;
 
             calibrate(trim);
-            ideal = ideal_trim();
+            ideal = u_model.u_channel.ideal_trim();
             $fwrite(records, "%0d %0d %0d %.5f %.5f", draw, trim, ideal,
                     endpoint_inl(0, trim), endpoint_inl(1, trim));
             for (int code = 1; code < 32; code++) begin
@@ -174,7 +158,7 @@ module records_tb #(
             calibrate(trim);
             source = u_model.u_channel.source_current(5'd31);
             sink = u_model.u_channel.sink_current(5'd31, trim[5:0], 1'b1);
-            $fwrite(records, "%.4f %0d %0d %.5f\n", 100 * (sink_error + offset), trim, ideal_trim(),
+            $fwrite(records, "%.4f %0d %0d %.5f\n", 100 * (sink_error + offset), trim, u_model.u_channel.ideal_trim(),
                     100 * (sink - source) / source);
         end
         $fclose(records);
