@@ -8,35 +8,6 @@ proc fail {message} {
     exit 1
 }
 
-# Read a table of numbers with a header line
-proc read_rows {path columns} {
-    if {![file readable $path]} {
-        error "no data file $path"
-    }
-    set in [open $path]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $columns} {
-        error "$path does not start with the header '$columns'"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $columns]} {
-            error "$path line $number has [llength $values] values, not [llength $columns]"
-        }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "$path line $number: '$value' is not a number"
-            }
-        }
-        lappend rows $values
-    }
-    return $rows
-}
-
 # Largest endpoint-fit INL of one output, in steps of its own endpoint line
 proc endpoint_inl {currents} {
     set last [expr {[llength $currents] - 1}]
@@ -64,7 +35,7 @@ lassign $paths codes_path trims_path
 
 if {[catch {
     # Codes 0 to 31 in order
-    set rows [read_rows $codes_path {code i_source i_sink}]
+    set rows [waveform::rows $codes_path {code i_source i_sink}]
     if {[llength $rows] != 32} {
         error "$codes_path has [llength $rows] codes, not 32"
     }
@@ -87,7 +58,7 @@ if {[catch {
     puts [format "inl_lsb = %.4f" [expr {max($source_inl, $sink_inl)}]]
 
     # Trim settings at code 31
-    foreach row [read_rows $trims_path {trim half i_source i_sink}] {
+    foreach row [waveform::rows $trims_path {trim half i_source i_sink}] {
         lassign $row trim half source sink
         set sink_at([expr {int($trim)}],[expr {int($half)}]) $sink
         set source_at([expr {int($trim)}],[expr {int($half)}]) $source

@@ -10,29 +10,8 @@ proc fail {message} {
 
 # Rows of blocks.dat by trim and half step
 proc read_settings {path} {
-    if {![file readable $path]} {
-        error "no data file $path"
-    }
-    set in [open $path]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-    set columns {trim half i_dac i_source i_copy i_sink}
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $columns} {
-        error "$path does not start with the header '$columns'"
-    }
     set settings [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $columns]} {
-            error "$path line $number has [llength $values] values, not [llength $columns]"
-        }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "$path line $number: '$value' is not a number"
-            }
-        }
+    foreach values [waveform::rows $path {trim half i_dac i_source i_copy i_sink}] {
         lassign $values trim half dac source copy sink
         dict set settings [expr {int($trim)}],[expr {int($half)}] \
             [dict create dac $dac source $source copy $copy sink $sink]

@@ -8,39 +8,6 @@ proc fail {message} {
     exit 1
 }
 
-# Rows of a table of numbers whose header starts with the given columns
-proc read_table {path columns width} {
-    if {![file readable $path]} {
-        error "no data file $path"
-    }
-    set in [open $path]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lrange $header 0 [expr {[llength $columns] - 1}]] ne $columns || [llength $header] != $width} {
-        error "$path does not start with the header '$columns' and $width columns"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $width} {
-            error "$path line $number has [llength $values] values, not $width"
-        }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "$path line $number: '$value' is not a number"
-            }
-        }
-        lappend rows $values
-    }
-    if {[llength $rows] == 0} {
-        error "$path holds no rows"
-    }
-    return $rows
-}
-
 if {[catch {waveform::inputs $argv {draws.dat sweep.dat}} paths]} {
     fail $paths
 }
@@ -48,7 +15,7 @@ lassign $paths draws_path sweep_path
 
 if {[catch {
     # Draws: INL, mismatch at codes 1 to 31 and the trim against the ideal one
-    set draws [read_table $draws_path {draw trim ideal inl_source inl_sink mismatch1} 36]
+    set draws [waveform::rows $draws_path {draw trim ideal inl_source inl_sink mismatch1} 36]
     set inl_worst 0.0
     set inl_sum 0.0
     set inl_fails 0
@@ -135,7 +102,7 @@ if {[catch {
     }
 
     # Sweep: the span around zero over which calibration leaves at most 1 %
-    set sweep [read_table $sweep_path {sink_error_pct trim ideal mismatch31_pct} 4]
+    set sweep [waveform::rows $sweep_path {sink_error_pct trim ideal mismatch31_pct} 4]
     set centre -1
     set index 0
     foreach row $sweep {

@@ -42,6 +42,42 @@ proc waveform::read {path} {
     return $table
 }
 
+# Read a table of numbers whose header starts with the given columns, as rows
+proc waveform::rows {path columns {width {}}} {
+    if {$width eq ""} {
+        set width [llength $columns]
+    }
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set in [open $path]
+    set lines [split [string trim [::read $in]] \n]
+    close $in
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lrange $header 0 [expr {[llength $columns] - 1}]] ne $columns || [llength $header] != $width} {
+        error "$path does not start with the header '$columns' and $width columns"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            error "$path line $number has [llength $values] values, not $width"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
 # Return a named column, or fail
 proc waveform::column {table name} {
     if {![dict exists $table $name]} {
