@@ -85,7 +85,8 @@ You power the channel up as follows:
    passed their synchronisers, and it counts its settling time from the later
    of the two.
 4. Wait for cal_done. It rises on the 31st rising clock edge after the
-   release (30.9 us in the stim bench at 1 MHz), within the 50 us that the
+   release (30.9 us at 1 MHz in the stim bench of the CI run of commit
+   2a5d6e4, schematic with the drawn blocks extracted), within the 50 us that the
    specification allows. Then connect the electrode and start stimulating.
 
 During calibration the channel runs at code 31 whatever the code pins say,
