@@ -52,7 +52,7 @@ $(COSIM): $(RTL) rtl/stim_cosim.sv
 
 $(PROBES): scripts/stress_probes.tcl spice/channel.spice spice/logic.spice $(CELLS)
 	@mkdir -p $(dir $@)
-	tclsh scripts/stress_probes.tcl $@ channel xchannel spice/channel.spice spice/logic.spice $(CELLS)
+	tclsh scripts/stress_probes.tcl -logic vlogic $@ channel xchannel spice/channel.spice spice/logic.spice $(CELLS)
 
 # The kit, which every simulation and layout needs
 pdk:
@@ -68,7 +68,10 @@ layout: pdk $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@echo "layout: $< to $@, log in build/layout/$*.log"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	    || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: no $@"; exit 1; }
 
 # One bench at one corner, nominal matching unless SAMPLES is set
 SIM_TIME_stim       := about 1.5 minutes

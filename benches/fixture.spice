@@ -3,9 +3,10 @@
 * Supplies from one ramped source, rails derived from it
 * vh through 1 Ohm and 100 nF, rails through 10 Ohm and 100 nF, vdd through 1 Ohm.
 * ngspice starts a transient from the DC value, so only an operating-point bench
-* sets settled=1.
+* sets settled=1. A rail error is in volts at the full supply and scales with
+* the ramp, so the rails keep their order while vh rises and falls.
 .subckt bench_supply vh_pin vr2_pin vr1_pin vret_pin vdd_pin iref_pin vss
-+ params: t_up=5u t_down=1 settled=0
++ params: t_up=5u t_down=1 settled=0 r2_error=0 r1_error=0 ret_error=0
 vsource source vss dc {settled * vdd} pwl(0 0 {t_up} {vdd} {t_down} {vdd} {t_down + t_up} 0)
 vlogic logic vss dc {settled * vlogic} pwl(0 0 {t_up} {vlogic} {t_down} {vlogic} {t_down + t_up} 0)
 
@@ -13,17 +14,17 @@ rvh source vh_dec 1
 cvh vh_dec vss 100n
 vs_vh vh_dec vh_pin 0
 
-er2 r2_src vss source vss {2/3}
+er2 r2_src vss source vss {2/3 + r2_error / vdd}
 rr2 r2_src r2_dec 10
 cr2 r2_dec vss 100n
 vs_vr2 r2_dec vr2_pin 0
 
-er1 r1_src vss source vss {1/3}
+er1 r1_src vss source vss {1/3 + r1_error / vdd}
 rr1 r1_src r1_dec 10
 cr1 r1_dec vss 100n
 vs_vr1 r1_dec vr1_pin 0
 
-eret ret_src vss source vss 0.5
+eret ret_src vss source vss {0.5 + ret_error / vdd}
 rret ret_src vret_pin 10
 cret vret_pin vss 100n
 

@@ -40,6 +40,9 @@ velectrode electrode_on 0 pwl(0 0 44u 0 44.1u 1)
 * four times the Newton iterations
 .option abstol=1e-11
 
+* A mismatch sample needs only calibration and the full-scale cycle
+.csparam mismatch_sample={MC_MM_SWITCH}
+
 .control
 set num_threads=1
 save v(we) v(vret) v(cathodic) v(anodic) v(cal_rst_n) v(cal_done) v(vr1)
@@ -47,7 +50,11 @@ save v(we) v(vret) v(cathodic) v(anodic) v(cal_rst_n) v(cal_done) v(vr1)
 + v(xchannel.xcore.t1) v(xchannel.xcore.t0)
 + v.xsupply.vs_vh#branch v.xsupply.vs_vdd#branch v.xsupply.vs_vr1#branch
 + v.xsupply.vs_vr2#branch v.xelectrode.vs_we#branch
-tran 0.4u 700u 0 0.4u
+if mismatch_sample > 0
+  tran 0.4u 290u 0 0.4u
+else
+  tran 0.4u 700u 0 0.4u
+end
 
 * Trim code after calibration
 let trim_code = 0
@@ -76,10 +83,11 @@ let sink_on = v(xchannel.sink_on)
 let source_on = v(xchannel.source_on)
 let cal_rst_n = v(cal_rst_n)
 let cal_done = v(cal_done)
+let sample_run = mismatch_sample + 0 * v(we)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata stim.dat i_we v_we v_ret cathodic anodic sink_on source_on cal_rst_n cal_done short_gate
-+ i_vh i_vdd i_vr1 i_vr2
++ i_vh i_vdd i_vr1 i_vr2 sample_run
 .endc
 .end

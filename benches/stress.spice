@@ -1,4 +1,4 @@
-* Stress bench: the largest voltage across any transistor over a whole sequence
+* Stress bench: power-up to power-down
 
 .include $ROOT/spice/logic.spice
 .include $ROOT/spice/channel.spice
@@ -61,14 +61,15 @@ velectrode electrode_on 0 pwl(0 0 226u 0 226.1u 1 480u 1 480.1u 0)
 .option abstol=1e-11
 
 * Run at a gmin of 1e-15, a thousandth of the default, so that a node held only by
-* gmin shows up in the peak
-.option gmin=1e-15
+* gmin shows up in the peak. Gear integration, because the trapezoidal rule rang
+* on the stiff 1.8 V nodes at the switching edges and put 80 mV on their peak.
+.option gmin=1e-15 method=gear
 
 .control
 set num_threads=1
 tran 0.4u 980u 0 0.4u
 .endc
 
-* Largest voltage across every transistor of the channel
+* stress on every kit device of the channel
 .include $ROOT/build/stress/probes.spice
 .end

@@ -572,6 +572,13 @@ if {[catch {
     draw m2 [expr {$row_end + 2.0}] [expr {$port_y - 1.0}] [expr {$row_end + 3.0}] $port_y
     pin_label vr1 m2 [expr {$row_end + 2.5}] [expr {$port_y - 0.5}]
 
+    # Flatten before writing
+    # Magic derives the thick-oxide layer cell by cell, so siblings closer than
+    # its spacing rule keep separate HVI shapes. A flat copy merges them.
+    cellname rename sink_mirror sink_mirror_placed
+    flatten sink_mirror
+    load sink_mirror
+
     # Check the rules in Magic, then write the GDS
     puts "sink_mirror.tcl: checking design rules"
     select top cell
@@ -585,6 +592,9 @@ if {[catch {
     gds write $output
     if {![file exists $output] || [file size $output] == 0} {
         fail "no GDS was written to $output"
+    }
+    if {[feedback count] > 0} {
+        fail "[feedback count] problems while writing $output"
     }
     puts "sink_mirror.tcl: wrote $output"
 

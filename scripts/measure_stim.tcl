@@ -91,27 +91,35 @@ if {[catch {
     set finish  [waveform::crossing $times $done $level rise $release]
     puts [format "cal_time_us = %.3f" [expr {1e6 * ($finish - $release)}]]
 
-    # Full-scale cycle, then the code-4 cycle
-    set full  [cycle $table $finish]
-    set small [cycle $table [dict get $full end]]
-    set period [expr {[dict get $small start] - [dict get $full start]}]
-
+    # Full-scale cycle
+    set full [cycle $table $finish]
     puts [format "charge_mismatch_pct = %.4f" [dict get $full mismatch_pct]]
     puts [format "fullscale_ua = %.3f" [dict get $full current_ua]]
-    puts [format "code4_mismatch_pct = %.4f" [dict get $small mismatch_pct]]
     puts [format "onset_ratio = %.3f" [dict get $full onset_ratio]]
-    puts [format "code4_onset_ratio = %.3f" [dict get $small onset_ratio]]
 
-    # Supply current beyond the load over the full-scale cycle
-    set supply {}
-    foreach a [waveform::column $table i_vh] b [waveform::column $table i_vdd] \
-            c [waveform::column $table i_vr1] d [waveform::column $table i_vr2] {
-        lappend supply [expr {$a + $b + $c + $d}]
+    # Code-4 cycle and supply current, which a mismatch sample leaves out
+    set sample [lindex [waveform::column $table sample_run] 0]
+    if {$sample != 0 && $sample != 1} {
+        error "sample_run is $sample, not 0 or 1"
     }
-    set begin [dict get $full start]
-    set drawn [waveform::integral $times $supply $begin [expr {$begin + $period}]]
-    set overhead [expr {($drawn - [dict get $full anodic_charge]) / $period}]
-    puts [format "overhead_ua = %.3f" [expr {1e6 * $overhead}]]
+    if {$sample == 1} {
+        puts "measure_stim: a mismatch sample, which stops after the full-scale cycle, so the code-4 and supply figures are not given"
+    } else {
+        set small [cycle $table [dict get $full end]]
+        set period [expr {[dict get $small start] - [dict get $full start]}]
+        puts [format "code4_mismatch_pct = %.4f" [dict get $small mismatch_pct]]
+        puts [format "code4_onset_ratio = %.3f" [dict get $small onset_ratio]]
+
+        set supply {}
+        foreach a [waveform::column $table i_vh] b [waveform::column $table i_vdd] \
+                c [waveform::column $table i_vr1] d [waveform::column $table i_vr2] {
+            lappend supply [expr {$a + $b + $c + $d}]
+        }
+        set begin [dict get $full start]
+        set drawn [waveform::integral $times $supply $begin [expr {$begin + $period}]]
+        set overhead [expr {($drawn - [dict get $full anodic_charge]) / $period}]
+        puts [format "overhead_ua = %.3f" [expr {1e6 * $overhead}]]
+    }
 
     # Residual before the short, which must still be open
     set instant [dict get $full residual_time]

@@ -91,22 +91,21 @@ proc read_subcircuits {paths} {
     return $circuits
 }
 
-# Kit transistors: 5 V thick oxide or 1.8 V, and the p-well to deep n-well
-# junction; other kit devices are not probed
-proc device_class {name} {
-    if {$name eq "sky130_fd_pr__model__parasitic__diode_pw2dn"} {
-        return well
-    }
-    if {[regexp {^sky130_fd_pr__[np]fet_g5v0d10v5$} $name]} {
-        return thick
-    }
-    if {[regexp {^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$} $name]} {
-        return thin
+# Kit device classes, with the number of terminals that are probed; a kit
+# device that is not listed here stops the script
+proc device_class {model} {
+    switch -regexp -- $model {
+        {^sky130_fd_pr__[np]fet_g5v0d10v5$}                 {return {thick 4}}
+        {^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$}          {return {thin 4}}
+        {^sky130_fd_pr__cap_mim_m3_[12]$}                   {return {mim 2}}
+        {^sky130_fd_pr__res_(x?high_po(_[0-9p]+)?|generic_(po|l1|m[1-5]))$} {return {resistor 2}}
+        {^sky130_fd_pr__model__parasitic__diode_pw2dn$}     {return {pwell 2}}
+        {^sky130_fd_pr__model__parasitic__diode_ps2dn$}     {return {nwell 2}}
     }
     return {}
 }
 
-# Walk the hierarchy and collect {path class d g s b} for every transistor
+# Walk the hierarchy and collect {path class node...} for every kit device
 proc flatten {circuits name path nets} {
     if {![dict exists $circuits $name]} {
         error "no subcircuit $name"
@@ -120,9 +119,7 @@ proc flatten {circuits name path nets} {
     }
     set devices {}
     foreach words [dict get $circuits $name lines] {
-        if {[string index [lindex $words 0] 0] ne "x"} {
-            continue
-        }
+        set kind [string index [lindex $words 0] 0]
         set instance [expr {$path eq "" ? [lindex $words 0] : "$path.[lindex $words 0]"}]
         set tokens {}
         foreach word [lrange $words 1 end] {
@@ -131,9 +128,22 @@ proc flatten {circuits name path nets} {
             }
             lappend tokens $word
         }
-        set model [lindex $tokens end]
+
+        # find the model: last token of a subcircuit call, any kit name elsewhere
+        if {$kind eq "x"} {
+            set model [lindex $tokens end]
+            set terminals [lrange $tokens 0 end-1]
+        } else {
+            set at [lsearch -glob $tokens sky130_fd_pr__*]
+            if {$at < 0} {
+                continue
+            }
+            set model [lindex $tokens $at]
+            set terminals [lrange $tokens 0 [expr {$at - 1}]]
+        }
+
         set nodes {}
-        foreach node [lrange $tokens 0 end-1] {
+        foreach node $terminals {
             if {[info exists map($node)]} {
                 lappend nodes $map($node)
             } elseif {$node eq "0" || $node eq "gnd"} {
@@ -144,20 +154,16 @@ proc flatten {circuits name path nets} {
                 lappend nodes "$path.$node"
             }
         }
+
         set class [device_class $model]
-        if {$class eq {} && [string match sky130_fd_pr__* $model]} {
-            continue
-        }
-        if {$class eq "well"} {
-            if {[llength $nodes] != 2} {
-                error "$instance: $model needs 2 nodes, has [llength $nodes]"
+        if {$class ne {}} {
+            lassign $class class count
+            if {[llength $nodes] < $count} {
+                error "$instance: $model needs $count nodes, has [llength $nodes]"
             }
-            lappend devices [list $instance $class {*}$nodes]
-        } elseif {$class ne {}} {
-            if {[llength $nodes] != 4} {
-                error "$instance: $model needs 4 nodes, has [llength $nodes]"
-            }
-            lappend devices [list $instance $class {*}$nodes]
+            lappend devices [list $instance $class {*}[lrange $nodes 0 [expr {$count - 1}]]]
+        } elseif {[string match sky130_fd_pr__* $model]} {
+            error "$instance: no stress rule for the kit device $model"
         } else {
             lappend devices {*}[flatten $circuits $model $instance $nodes]
         }
@@ -169,13 +175,31 @@ proc voltage {node} {
     return [expr {$node eq "0" ? "0" : "v($node)"}]
 }
 
+# Control lines that raise a figure to the largest of an expression
+proc track {output figure where expression label} {
+    puts $output "let stress = vecmax($expression)"
+    puts $output "if stress > $figure"
+    puts $output "  let $figure = stress"
+    puts $output "  set $where = \"$label\""
+    puts $output "end"
+}
+
+# An optional -logic PARAM names the parameter of the logic supply, against
+# which the 1.8 V peak is also given as thin_over_mv
+set logic {}
+if {[lindex $argv 0] eq "-logic"} {
+    set logic [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 4} {
-    fail "usage: stress_probes.tcl OUT TOP PATH FILE...
+    fail "usage: stress_probes.tcl \[-logic PARAM\] OUT TOP PATH FILE...
   writes to OUT the .save lines and the control section that print peak_v (5 V
-  devices), peak_thin_v (1.8 V devices) and the least and largest reverse bias
-  of the p-well junctions, for subcircuit TOP of the FILEs, instantiated in the
-  bench as PATH, or for the bench's own top level when TOP is -. The bench must
-  name each of TOP's port nets as the port, ground included."
+  transistors, MIM capacitors plate to plate, resistors end to end),
+  peak_thin_v (1.8 V transistors), and the largest forward and reverse bias
+  of the p-well junctions (well_forward_v, pwell_reverse_max) and of the n-well
+  junctions to the substrate (nwell_forward_v, nwell_reverse_max), for subcircuit TOP of the FILEs, instantiated
+  in the bench as PATH, or for the bench's own top level when TOP is -. The
+  bench must name each of TOP's port nets as the port, ground included."
 }
 lassign $argv out top path
 set files [lrange $argv 3 end]
@@ -185,22 +209,21 @@ if {[catch {
     if {![dict exists $circuits $top]} {
         error "no subcircuit $top in [join $files {, }]"
     }
-    set nets {}
-    foreach port [dict get $circuits $top ports] {
-        lappend nets $port
-    }
-    set devices [flatten $circuits $top $path $nets]
+    set devices [flatten $circuits $top $path [dict get $circuits $top ports]]
 } message]} {
     fail $message
 }
 
-set transistors [llength [lsearch -all -not -index 1 $devices well]]
-set wells [expr {[llength $devices] - $transistors}]
-if {$transistors == 0} {
+# count the devices of each class
+set classes {thick thin mim resistor pwell nwell}
+foreach class $classes {
+    set count($class) [llength [lsearch -all -index 1 $devices $class]]
+}
+if {$count(thick) + $count(thin) == 0} {
     fail "$top holds no transistor"
 }
 
-# Every terminal node once
+# every terminal node once
 set nodes {}
 foreach device $devices {
     foreach node [lrange $device 2 end] {
@@ -216,56 +239,79 @@ puts $output "* Stress probes, written by scripts/stress_probes.tcl for $top as 
 foreach node $nodes {
     puts $output ".save v($node)"
 }
+if {$logic ne {}} {
+    puts $output ".csparam probe_logic_supply=\{$logic\}"
+}
 puts $output ".control"
 puts $output "let peak_v = 0"
 puts $output "let peak_thin_v = 0"
-puts $output "set peak_where = none"
-puts $output "set peak_thin_where = none"
-if {$wells} {
-    puts $output "let well_reverse_min = 1e3"
-    puts $output "let well_reverse_max = -1e3"
-    puts $output "set well_min_where = none"
+puts $output "let well_forward_v = 0"
+puts $output "let nwell_forward_v = 0"
+puts $output "let pwell_reverse_max = -1e3"
+puts $output "let nwell_reverse_max = -1e3"
+foreach where {peak_where peak_thin_where pwell_forward_where nwell_forward_where pwell_where nwell_where} {
+    puts $output "set $where = none"
 }
+
 foreach device $devices {
-    lassign $device instance class first_node second_node
-    if {$class eq "well"} {
-        # Anode is the p-well, cathode the deep n-well
-        set reverse "[voltage $second_node] - [voltage $first_node]"
-        puts $output "let reverse = vecmin($reverse)"
-        puts $output "if reverse < well_reverse_min"
-        puts $output "  let well_reverse_min = reverse"
-        puts $output "  set well_min_where = \"$instance\""
-        puts $output "end"
-        puts $output "let reverse = vecmax($reverse)"
-        puts $output "if reverse > well_reverse_max"
-        puts $output "  let well_reverse_max = reverse"
-        puts $output "end"
-        continue
-    }
-    lassign $device instance class drain gate source body
-    set figure [expr {$class eq "thick" ? "peak_v" : "peak_thin_v"}]
-    set where [expr {$class eq "thick" ? "peak_where" : "peak_thin_where"}]
-    foreach {first second label} [list $drain $gate d-g $drain $source d-s $drain $body d-b \
-            $gate $source g-s $gate $body g-b $source $body s-b] {
-        if {$first eq $second} {
-            continue
+    set terminals [lmap node [lrange $device 2 end] {voltage $node}]
+    lassign $device instance class
+    switch -- $class {
+        thick - thin {
+            set figure [expr {$class eq "thick" ? "peak_v" : "peak_thin_v"}]
+            set where [expr {$class eq "thick" ? "peak_where" : "peak_thin_where"}]
+            lassign $terminals drain gate source body
+            foreach {first second label} [list $drain $gate d-g $drain $source d-s $drain $body d-b \
+                    $gate $source g-s $gate $body g-b $source $body s-b] {
+                if {$first ne $second} {
+                    track $output $figure $where "abs($first - $second)" "$instance $label"
+                }
+            }
         }
-        puts $output "let stress = vecmax(abs([voltage $first] - [voltage $second]))"
-        puts $output "if stress > $figure"
-        puts $output "  let $figure = stress"
-        puts $output "  set $where = \"$instance $label\""
-        puts $output "end"
+        mim - resistor {
+            lassign $terminals first second
+            if {$first ne $second} {
+                set label [expr {$class eq "mim" ? "plates" : "ends"}]
+                track $output peak_v peak_where "abs($first - $second)" "$instance $label"
+            }
+        }
+        pwell - nwell {
+            # anode first: the p-well, or the substrate of an n-well
+            lassign $terminals anode cathode
+            set forward [expr {$class eq "pwell" ? "well_forward_v" : "nwell_forward_v"}]
+            track $output $forward ${class}_forward_where "$anode - $cathode" $instance
+            track $output ${class}_reverse_max ${class}_where "$cathode - $anode" $instance
+        }
     }
 }
+
+puts $output "echo \"stress: probed $count(thick) 5 V transistors, $count(thin) 1.8 V transistors,\
+    $count(mim) MIM capacitors, $count(resistor) resistors, $count(pwell) p-well and $count(nwell)\
+    n-well junctions\""
 puts $output "echo \"peak_v = \$&peak_v\""
-puts $output "echo \"peak_thin_v = \$&peak_thin_v\""
 puts $output "echo \"stress: largest on a 5 V device at \$peak_where\""
+puts $output "echo \"peak_thin_v = \$&peak_thin_v\""
 puts $output "echo \"stress: largest on a 1.8 V device at \$peak_thin_where\""
-if {$wells} {
-    puts $output "echo \"well_reverse_min = \$&well_reverse_min\""
-    puts $output "echo \"well_reverse_max = \$&well_reverse_max\""
-    puts $output "echo \"stress: least reverse bias on a p-well at \$well_min_where\""
+if {$logic ne {}} {
+    puts $output "let thin_over_mv = 0"
+    puts $output "if peak_thin_v > probe_logic_supply"
+    puts $output "  let thin_over_mv = 1000 * (peak_thin_v - probe_logic_supply)"
+    puts $output "end"
+    puts $output "echo \"thin_over_mv = \$&thin_over_mv\""
+}
+if {$count(pwell)} {
+    puts $output "echo \"well_forward_v = \$&well_forward_v\""
+    puts $output "echo \"stress: largest forward bias on a p-well at \$pwell_forward_where\""
+    puts $output "echo \"pwell_reverse_max = \$&pwell_reverse_max\""
+    puts $output "echo \"stress: largest reverse bias on a p-well at \$pwell_where\""
+}
+if {$count(nwell)} {
+    puts $output "echo \"nwell_forward_v = \$&nwell_forward_v\""
+    puts $output "echo \"stress: largest forward bias on an n-well at \$nwell_forward_where\""
+    puts $output "echo \"nwell_reverse_max = \$&nwell_reverse_max\""
+    puts $output "echo \"stress: largest reverse bias on an n-well at \$nwell_where\""
 }
 puts $output ".endc"
 close $output
-puts "stress_probes: $transistors transistors, $wells well junctions, [llength $nodes] nodes, written to $out"
+puts "stress_probes: [join [lmap class $classes {set _ "$count($class) $class"}] {, }],\
+    [llength $nodes] nodes, written to $out"

@@ -28,10 +28,17 @@ xpmir pm psrc pcopy vh vr2 vss pmirror
 xhvp pcopy nm vr1 vr2 vss hv_cascode_p
 xsmir nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 vss enb sink_mirror
 
-* output stacks
-xsrc psrc we gsourceb vh vr2 vr1 vret vss stack_source
-xsnk x we gsink vh vr2 vr1 vret vss stack_sink
-xsht vret we gshort gshortb short_on vh vr2 vr1 vss stack_short
+* output stacks, with the well junctions that the extraction leaves out
+xsrc psrc we gsourceb vh vr2 vr1 vret vss src_n1 src_n2 src_g3 stack_source
+xsrcwells psrc src_n1 src_n2 src_g3 vss stack_source_wells
+xsnk x we gsink vh vr2 vr1 vret vss snk_n1 snk_n2 snk_g3
++ snk_kw1 snk_kw2 snk_kw3 snk_kw4 snk_kw5 snk_kw6 stack_sink
+xsnkwells snk_n1 snk_n2 snk_g3 snk_kw1 snk_kw2 snk_kw3 snk_kw4 snk_kw5 snk_kw6 vr2 vss
++ stack_sink_wells
+xsht vret we gshort gshortb short_on vh vr2 vr1 vss sht_pw1 sht_pw3 sht_n1 sht_g3
++ sht_kw1 sht_kw2 sht_kw3 sht_kw4 sht_kw5 sht_kw6 stack_short
+xshtwells sht_pw1 sht_pw3 sht_n1 sht_g3 gshort sht_kw1 sht_kw2 sht_kw3 sht_kw4 sht_kw5 sht_kw6
++ vr2 vr1 vss stack_short_wells
 
 * comparator with sense, clamp and preset
 xcmp x cal calb pre preb strobe comp ibcmp vr1 vdd vss comparator

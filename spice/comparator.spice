@@ -4,6 +4,7 @@
 * mirror the bias current while cal is high
 xmib pg pg vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA diode, L=4 keeps the copies close to it
 xsib ib calb pg vr1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffib ib calb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the bias sink's drain with cal low
 xoffpg pg cal vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks every copy with cal low
 
 * mirror the bias into an nmos reference for the sinks below

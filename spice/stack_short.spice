@@ -1,5 +1,5 @@
 * Return short stack
-.subckt stack_short vret we gs gsb short_on vh vr2 vr1 vss
+.subckt stack_short vret we gs gsb short_on vh vr2 vr1 vss pw1 pw3 n1 g3 kw1 kw2 kw3 kw4 kw5 kw6
 
 * stack devices, return end first
 * ms2 is a PMOS. It blocks whenever WE falls below vr1, where no NMOS with a tier-1
@@ -7,12 +7,10 @@
 xms1 n1 g1 vret pw1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 150 ohm with g1 at vr2
 xbody1a pw1 n1 vret pw1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ body to the lower terminal
 xbody1b pw1 vret n1 pw1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwell1 pw1 vr2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=133.5
 xms2 n2 g2 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 150 ohm near vret
 xms3 we g3 n2 pw3 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 150 ohm with g3 at vr2
 xbody3a pw3 we n2 pw3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ body to the lower terminal
 xbody3b pw3 n2 we pw3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwell3 pw3 vr2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=353.5
 
 * drive the ms2 gate
 * Closed, g2 sits a threshold below vr1, so closing on a WE near 0 V never leaves ms2
@@ -26,12 +24,11 @@ xg2down g2 short_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.1218 a
 * drive the gates from gs and gsb
 xdrvg1p g1 gsb gs gs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the g3 pull
 xdrvg1n g1 gsb vr1 vr1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwelldrv vr1 vr2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=28.5
 * The ms3 drive is slow, so WE follows g3 when the short closes on a far WE.
 xdrvg3 g3 gsb gs vr2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ n-well at vr2, g3 may sit above gs
 * The hold capacitor's rail plate hp sits at vr1 while the short is open, and at vr2
 * while closed, so opening moves g3 from vr2 to near its divider level at once.
-xhpn hp gsb vr1 vr1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall at opening
+xhpn hp gsb vr1 vr1 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ holds hp near vr1 when a fast WE fall pulls g3 down
 xhpp hp gsb vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise at closing, as slow as the g3 pull
 xhpclamp hp vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ junction: while closed hp is held only weakly
 xclamplo vr1 g3 g3 g3 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -53,23 +50,17 @@ xkeepwell7 kw6 kw6 vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 a
 xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ 33 MOhm
 xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2230 $ 16 MOhm
 xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ WE share a third, hold share about 0.55
-xhold g3 hp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ rail share, includes the WE-end gate load
-* Opening drops g3 by 2.4 V and pulls 1.4 pC out of WE through xcouple. The rising
-* gsb edge puts it back.
-xcompensate we gsb sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xhold g3 hp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ rail share, includes the WE-end gate load
 
-* n-well junctions of the wells off the rails
-* Wells are estimated for 25 um fingers and folded into the perimeter (area=1e-12),
-* because the diode's series resistance scales as 1/area.
-xnwn1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=61 $ 22 x 4.2 um
-xnwg3 vss g3 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=57 $ 22 x 3.1 um
-xnwgs vss gs sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=19 $ 2.4 x 6.6 um
-xnwkw1 vss kw1 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12 $ 2.4 x 3.1 um
-xnwkw2 vss kw2 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
-xnwkw3 vss kw3 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
-xnwkw4 vss kw4 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
-xnwkw5 vss kw5 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
-xnwkw6 vss kw6 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=12
+* return the opening charge
+* Opening drops g3 by 2.4 V and pulls 1.4 pC out of WE through xcouple. The rising
+* gsb edge puts it back through a series pair whose midpoint a divider of the same
+* ratio holds halfway between WE and gsb, so that neither capacitor carries more
+* than half of WE - gsb (4.47 V at 13.4 V).
+xcompwe we cm sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.36 pF in series with its twin
+xcompgs cm gsb sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xrcmwe we cm vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ 33 MOhm, 0.1 uA into WE during calibration
+xrcmgs cm gsb vss sky130_fd_pr__res_xhigh_po_0p35 l=4470
 
 * add wire loads
 cw_n1 n1 vss 10f

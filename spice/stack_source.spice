@@ -1,5 +1,5 @@
 * Source output stack
-.subckt stack_source psrc we g1 vh vr2 vr1 vret vss
+.subckt stack_source psrc we g1 vh vr2 vr1 vret vss n1 n2 g3
 
 * stack devices, mirror end first
 xmp1 n1 g1 psrc psrc sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ about 0.1 V in triode at 496 uA, slow
@@ -20,15 +20,7 @@ xclamphi g3 vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 
 xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4000 $ 29 MOhm
 xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2700 $ 20 MOhm, 12 MOhm seen from g3
 xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ WE share of the divider
-xhold g3 vret sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ rail share, with the gate, clamp and resistor loads
-
-* n-well junctions of the wells off the rails
-* Wells are estimated for 25 um fingers and folded into the perimeter (area=1e-12),
-* because the diode's series resistance scales as 1/area.
-xnwp1 vss psrc sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=83 $ 27 x 6.3 um
-xnwn1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=134 $ 27 x 15 um and the keeper's well
-xnwn2 vss n2 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=104 $ 27 x 8.5 um and the keeper's well
-xnwg3 vss g3 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-12 perim=70 $ 22 x 6.3 um
+xhold g3 vret sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ rail share, with the gate, clamp and resistor loads
 
 * add wire loads
 cw_n1 n1 vss 10f

@@ -35,8 +35,18 @@ check "short closed early gives no residual" {![dict exists $figures residual_mv
 check "short closed early still gives the mismatch" {[near $figures charge_mismatch_pct 1.10487 0.0005]}
 check "short closed early says why" {[string match "*short's gate is on*" $output]}
 
-# Broken inputs must fail
-foreach name {stim_garbled.dat stim_no_supply.dat stim_no_drive.dat no_such_file.dat} {
+# A mismatch sample gives the full-scale figures alone, and says so
+lassign [measure measure_stim.tcl stim_sample.dat] status figures output
+check "sample runs" {$status == 0}
+check "sample mismatch 1.1049 %" {[near $figures charge_mismatch_pct 1.10487 0.0005]}
+check "sample residual 12.3 mV" {[near $figures residual_mv 12.3 0.01]}
+check "sample gives no code-4 figure" {![dict exists $figures code4_mismatch_pct]}
+check "sample gives no overhead" {![dict exists $figures overhead_ua]}
+check "sample says why" {[string match "*mismatch sample*" $output]}
+
+# Broken inputs must fail: a record cut short outside a sample among them
+foreach name {stim_garbled.dat stim_no_supply.dat stim_no_drive.dat stim_cut.dat stim_no_sample.dat
+        no_such_file.dat} {
     lassign [measure measure_stim.tcl $name] status
     check "$name fails" {$status != 0}
 }

@@ -6,7 +6,8 @@ source [file join [file dirname [info script]] testlib.tcl]
 set work [file join $root build tests stress]
 file mkdir $work
 file copy -force [file join $cases stress_tiny.spice] [file join $cases stress_tiny_tb.spice] \
-    [file join $cases stress_deck_tb.spice] $work
+    [file join $cases stress_deck_tb.spice] [file join $cases stress_passives.spice] \
+    [file join $cases stress_passives_tb.spice] $work
 set generator [file join $root scripts stress_probes.tcl]
 
 # Generate the probes and simulate a bench with given gate levels, either with
@@ -43,20 +44,69 @@ check "peak 4.7 V with n3 lower" {[near $figures peak_v 4.7 0.001]}
 check "found on xi2's 5 V device" {[string match "*5 V device at xtiny.xi2.xm1 *" $output]}
 check "1.8 V peak 5.2 V" {[near $figures peak_thin_v 5.2 0.001]}
 
-check "well reverse from -4.7 V" {[near $figures well_reverse_min -4.7 0.001]}
-check "well reverse to 0.5 V" {[near $figures well_reverse_max 0.5 0.001]}
+check "p-well forward 4.7 V" {[near $figures well_forward_v 4.7 0.001]}
+check "p-well reverse to 0.5 V" {[near $figures pwell_reverse_max 0.5 0.001]}
 
 lassign [run_tiny 0.3 1.0] status figures output
 check "peak 4.9 V with n2 lower" {[near $figures peak_v 4.9 0.001]}
 check "found on xi1's 5 V device" {[string match "*5 V device at xtiny.xi1.xm1 *" $output]}
-check "well reverse from -4.2 V" {[near $figures well_reverse_min -4.2 0.001]}
+check "p-well forward 4.2 V" {[near $figures well_forward_v 4.2 0.001]}
 
 # The same circuit with its parts at the top level of the bench
 lassign [run_tiny 1.0 0.5 stress_deck_tb.spice] status figures output
 check "top-level bench runs" {$status == 0}
 check "top-level peak 4.7 V" {[near $figures peak_v 4.7 0.001]}
 check "top-level names have no prefix" {[string match "*5 V device at xb.xm1 *" $output]}
-check "top-level well reverse from -4.7 V" {[near $figures well_reverse_min -4.7 0.001]}
+check "top-level p-well forward 4.7 V" {[near $figures well_forward_v 4.7 0.001]}
+
+# MIM capacitors, resistors and n-wells, each the worst in one of two runs,
+# and the 1.8 V peak against the logic supply
+proc run_passives {mid low well} {
+    global work generator
+    exec tclsh $generator -logic vlogic [file join $work probes.spice] passives xp \
+        [file join $work stress_passives.spice]
+    set in [open [file join $work stress_passives_tb.spice]]
+    set deck [read $in]
+    close $in
+    set deck [regsub {\.param mid=\S+ low=\S+ well=\S+} $deck ".param mid=$mid low=$low well=$well"]
+    set out [open [file join $work run.spice] w]
+    puts $out $deck
+    close $out
+    set status [catch {exec sh -c "cd $work && ngspice -b run.spice" 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+lassign [run_passives 1.0 2.0 -0.2] status figures output
+check "passives bench runs" {$status == 0}
+check "MIM plates 5 V" {[near $figures peak_v 5.0 0.001]}
+check "found on the MIM" {[string match "*5 V device at xp.xcap plates*" $output]}
+check "1.8 V peak 200 mV over the logic supply" {[near $figures thin_over_mv 200 0.5]}
+check "n-well forward 0.2 V" {[near $figures nwell_forward_v 0.2 0.001]}
+check "p-well not forward" {[near $figures well_forward_v 0 0.001]}
+check "p-well reverse 1.2 V" {[near $figures pwell_reverse_max 1.2 0.001]}
+check "counts every class" {[string match "*1 5 V transistors, 1 1.8 V transistors, 1 MIM capacitors, 1 resistors, 1 p-well and 1 n-well*" $output]}
+
+lassign [run_passives 2.5 0.2 2.8] status figures output
+check "resistor ends 5.8 V" {[near $figures peak_v 5.8 0.001]}
+check "found on the resistor" {[string match "*5 V device at xp.xres ends*" $output]}
+check "1.8 V peak under the logic supply gives 0" {[near $figures thin_over_mv 0 0.001]}
+check "p-well forward 0.3 V" {[near $figures well_forward_v 0.3 0.001]}
+check "n-well not forward" {[near $figures nwell_forward_v 0 0.001]}
+check "n-well reverse 2.8 V" {[near $figures nwell_reverse_max 2.8 0.001]}
+
+# A kit device with no stress rule must fail
+set unknown [file join $work unknown.spice]
+set out [open $unknown w]
+puts $out ".subckt odd a b\nxm1 a b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\nxvar a b sky130_fd_pr__cap_var_lvt w=1 l=1\n.ends"
+close $out
+set status [catch {exec tclsh $generator [file join $work probes.spice] odd xodd $unknown} output]
+check "kit device with no rule fails" {$status != 0 && [string match "*no stress rule*" $output]}
 
 # Broken netlists must fail
 set status [catch {exec tclsh $generator [file join $work probes.spice] missing xtiny [file join $work stress_tiny.spice]} output]

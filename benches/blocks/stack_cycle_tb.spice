@@ -1,7 +1,10 @@
 * stack blocks, one full-scale cycle into the electrode
 .include $ROOT/spice/stack_source.spice
+.include $ROOT/spice/stack_source_wells.spice
 .include $ROOT/spice/stack_sink.spice
+.include $ROOT/spice/stack_sink_wells.spice
 .include $ROOT/spice/stack_short.spice
+.include $ROOT/spice/stack_short_wells.spice
 
 * supplies from one source, rails through their impedances
 vsupply vin 0 {vdd}
@@ -28,9 +31,16 @@ rsink x 0 10meg
 csink x 0 0.5p
 
 * stacks under test, each WE port through its own current probe
-xsrc psrc wesrc g1src vh vr2 vr1 vret 0 stack_source
-xsnk x wesnk g1snk vh vr2 vr1 vret 0 stack_sink
-xsht vret wesht gs gsb short_on vh vr2 vr1 0 stack_short
+xsrc psrc wesrc g1src vh vr2 vr1 vret 0 xsrc_n1 xsrc_n2 xsrc_g3 stack_source
+xsrcwells psrc xsrc_n1 xsrc_n2 xsrc_g3 0 stack_source_wells
+xsnk x wesnk g1snk vh vr2 vr1 vret 0 xsnk_n1 xsnk_n2 xsnk_g3 xsnk_kw1 xsnk_kw2
++ xsnk_kw3 xsnk_kw4 xsnk_kw5 xsnk_kw6 stack_sink
+xsnkwells xsnk_n1 xsnk_n2 xsnk_g3 xsnk_kw1 xsnk_kw2 xsnk_kw3 xsnk_kw4 xsnk_kw5
++ xsnk_kw6 vr2 0 stack_sink_wells
+xsht vret wesht gs gsb short_on vh vr2 vr1 0 xsht_pw1 xsht_pw3 xsht_n1 xsht_g3
++ xsht_kw1 xsht_kw2 xsht_kw3 xsht_kw4 xsht_kw5 xsht_kw6 stack_short
+xshtwells xsht_pw1 xsht_pw3 xsht_n1 xsht_g3 gs xsht_kw1 xsht_kw2 xsht_kw3 xsht_kw4
++ xsht_kw5 xsht_kw6 vr2 vr1 0 stack_short_wells
 vprobesrc we wesrc 0
 vprobesnk we wesnk 0
 vprobesht we wesht 0

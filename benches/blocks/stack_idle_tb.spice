@@ -1,7 +1,10 @@
 * Idle stacks: WE-end gates from both ends of their range, then a WE step
 .include $ROOT/spice/stack_source.spice
+.include $ROOT/spice/stack_source_wells.spice
 .include $ROOT/spice/stack_sink.spice
+.include $ROOT/spice/stack_sink_wells.spice
 .include $ROOT/spice/stack_short.spice
+.include $ROOT/spice/stack_short_wells.spice
 
 * supplies at 13.4 V, the stress bench's, rails through their impedances
 .param vidle=13.4
@@ -25,12 +28,28 @@ rsink x 0 10meg
 csink x 0 0.5p
 
 * two sets of stacks, all off, each WE at vret through 5 kOhm
-xsrclo psrc welo g1src vh vr2 vr1 vret 0 stack_source
-xsnklo x welo g1snk vh vr2 vr1 vret 0 stack_sink
-xshtlo vret welo gs gsb short_on vh vr2 vr1 0 stack_short
-xsrchi psrc wehi g1src vh vr2 vr1 vret 0 stack_source
-xsnkhi x wehi g1snk vh vr2 vr1 vret 0 stack_sink
-xshthi vret wehi gs gsb short_on vh vr2 vr1 0 stack_short
+xsrclo psrc welo g1src vh vr2 vr1 vret 0 xsrclo_n1 xsrclo_n2 xsrclo_g3 stack_source
+xsrclowells psrc xsrclo_n1 xsrclo_n2 xsrclo_g3 0 stack_source_wells
+xsnklo x welo g1snk vh vr2 vr1 vret 0 xsnklo_n1 xsnklo_n2 xsnklo_g3 xsnklo_kw1
++ xsnklo_kw2 xsnklo_kw3 xsnklo_kw4 xsnklo_kw5 xsnklo_kw6 stack_sink
+xsnklowells xsnklo_n1 xsnklo_n2 xsnklo_g3 xsnklo_kw1 xsnklo_kw2 xsnklo_kw3
++ xsnklo_kw4 xsnklo_kw5 xsnklo_kw6 vr2 0 stack_sink_wells
+xshtlo vret welo gs gsb short_on vh vr2 vr1 0 xshtlo_pw1 xshtlo_pw3 xshtlo_n1
++ xshtlo_g3 xshtlo_kw1 xshtlo_kw2 xshtlo_kw3 xshtlo_kw4 xshtlo_kw5 xshtlo_kw6
++ stack_short
+xshtlowells xshtlo_pw1 xshtlo_pw3 xshtlo_n1 xshtlo_g3 gs xshtlo_kw1 xshtlo_kw2
++ xshtlo_kw3 xshtlo_kw4 xshtlo_kw5 xshtlo_kw6 vr2 vr1 0 stack_short_wells
+xsrchi psrc wehi g1src vh vr2 vr1 vret 0 xsrchi_n1 xsrchi_n2 xsrchi_g3 stack_source
+xsrchiwells psrc xsrchi_n1 xsrchi_n2 xsrchi_g3 0 stack_source_wells
+xsnkhi x wehi g1snk vh vr2 vr1 vret 0 xsnkhi_n1 xsnkhi_n2 xsnkhi_g3 xsnkhi_kw1
++ xsnkhi_kw2 xsnkhi_kw3 xsnkhi_kw4 xsnkhi_kw5 xsnkhi_kw6 stack_sink
+xsnkhiwells xsnkhi_n1 xsnkhi_n2 xsnkhi_g3 xsnkhi_kw1 xsnkhi_kw2 xsnkhi_kw3
++ xsnkhi_kw4 xsnkhi_kw5 xsnkhi_kw6 vr2 0 stack_sink_wells
+xshthi vret wehi gs gsb short_on vh vr2 vr1 0 xshthi_pw1 xshthi_pw3 xshthi_n1
++ xshthi_g3 xshthi_kw1 xshthi_kw2 xshthi_kw3 xshthi_kw4 xshthi_kw5 xshthi_kw6
++ stack_short
+xshthiwells xshthi_pw1 xshthi_pw3 xshthi_n1 xshthi_g3 gs xshthi_kw1 xshthi_kw2
++ xshthi_kw3 xshthi_kw4 xshthi_kw5 xshthi_kw6 vr2 vr1 0 stack_short_wells
 rwelo welo wedrv 5k
 rwehi wehi wedrv 5k
 cwelo welo 0 2p
@@ -48,10 +67,10 @@ vshort_on short_on 0 0
 
 * Start each WE-end gate at one end of its range: the low set 0.6 V below vr1,
 * the high set 0.6 V above vr2.
-.ic v(xsrclo.g3)={vidle/3-0.6} v(xsnklo.g3)={vidle/3-0.6} v(xshtlo.g3)={vidle/3-0.6}
-.ic v(xsrchi.g3)={2*vidle/3+0.6} v(xsnkhi.g3)={2*vidle/3+0.6} v(xshthi.g3)={2*vidle/3+0.6}
+.ic v(xsrclo_g3)={vidle/3-0.6} v(xsnklo_g3)={vidle/3-0.6} v(xshtlo_g3)={vidle/3-0.6}
+.ic v(xsrchi_g3)={2*vidle/3+0.6} v(xsnkhi_g3)={2*vidle/3+0.6} v(xshthi_g3)={2*vidle/3+0.6}
 
-.save v(xsrclo.g3) v(xsnklo.g3) v(xshtlo.g3) v(xsrchi.g3) v(xsnkhi.g3) v(xshthi.g3) v(vret) v(welo) v(wehi)
+.save v(xsrclo_g3) v(xsnklo_g3) v(xshtlo_g3) v(xsrchi_g3) v(xsnkhi_g3) v(xshthi_g3) v(vret) v(welo) v(wehi)
 + i(vwe) i(vsupply)
 
 .control

@@ -1,7 +1,10 @@
 * Short opening, then 496 uA from the source into an open WE (2 pF) one microsecond later
 .include $ROOT/spice/stack_source.spice
+.include $ROOT/spice/stack_source_wells.spice
 .include $ROOT/spice/stack_sink.spice
+.include $ROOT/spice/stack_sink_wells.spice
 .include $ROOT/spice/stack_short.spice
+.include $ROOT/spice/stack_short_wells.spice
 vsupply vin 0 {vdd}
 rvh vin vh 1
 cvh vh 0 100n
@@ -20,9 +23,16 @@ csource psrc 0 0.5p
 bsink x 0 i=496u*tanh(v(x)/0.1)
 rsink x 0 10meg
 csink x 0 0.5p
-xsrc psrc we g1src vh vr2 vr1 vret 0 stack_source
-xsnk x we g1snk vh vr2 vr1 vret 0 stack_sink
-xsht vret we gs gsb short_on vh vr2 vr1 0 stack_short
+xsrc psrc we g1src vh vr2 vr1 vret 0 xsrc_n1 xsrc_n2 xsrc_g3 stack_source
+xsrcwells psrc xsrc_n1 xsrc_n2 xsrc_g3 0 stack_source_wells
+xsnk x we g1snk vh vr2 vr1 vret 0 xsnk_n1 xsnk_n2 xsnk_g3 xsnk_kw1 xsnk_kw2 xsnk_kw3
++ xsnk_kw4 xsnk_kw5 xsnk_kw6 stack_sink
+xsnkwells xsnk_n1 xsnk_n2 xsnk_g3 xsnk_kw1 xsnk_kw2 xsnk_kw3 xsnk_kw4 xsnk_kw5
++ xsnk_kw6 vr2 0 stack_sink_wells
+xsht vret we gs gsb short_on vh vr2 vr1 0 xsht_pw1 xsht_pw3 xsht_n1 xsht_g3 xsht_kw1
++ xsht_kw2 xsht_kw3 xsht_kw4 xsht_kw5 xsht_kw6 stack_short
+xshtwells xsht_pw1 xsht_pw3 xsht_n1 xsht_g3 gs xsht_kw1 xsht_kw2 xsht_kw3 xsht_kw4
++ xsht_kw5 xsht_kw6 vr2 vr1 0 stack_short_wells
 cwe we 0 2p
 * short closed to 20 us, open at 20 us, anodic 21-41 us
 vg1snk g1snk 0 0
@@ -37,9 +47,9 @@ rgsb gsbdrv gsb 1k
 .control
 set num_threads=1
 tran 10n 60u 0 10n
-meas tran g3max max v(xsht.g3) from=20u to=60u
+meas tran g3max max v(xsht_g3) from=20u to=60u
 meas tran n2max max v(xsht.n2) from=20u to=60u
-meas tran pw3max max v(xsht.pw3) from=20u to=60u
+meas tran pw3max max v(xsht_pw3) from=20u to=60u
 .endc
 .include $ROOT/build/blocks/stack_short_open_tb.probes.spice
 .end

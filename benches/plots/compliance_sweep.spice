@@ -11,9 +11,16 @@ xhvn sum pm ibcg vr1 vr2 vdd 0 hv_cascode_n
 xpmir pm psrc pcopy vh vr2 0 pmirror
 xhvp pcopy nm vr1 vr2 0 hv_cascode_p
 xsmir nm x t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b th thb vbcn vr1 0 enb sink_mirror
-xsrc psrc we gsource vh vr2 vr1 vret 0 stack_source
-xsnk x we gsink vh vr2 vr1 vret 0 stack_sink
-xsht vret we gs gsb short_on vh vr2 vr1 0 stack_short
+xsrc psrc we gsource vh vr2 vr1 vret 0 xsrc_n1 xsrc_n2 xsrc_g3 stack_source
+xsrcwells psrc xsrc_n1 xsrc_n2 xsrc_g3 0 stack_source_wells
+xsnk x we gsink vh vr2 vr1 vret 0 xsnk_n1 xsnk_n2 xsnk_g3 xsnk_kw1 xsnk_kw2 xsnk_kw3
++ xsnk_kw4 xsnk_kw5 xsnk_kw6 stack_sink
+xsnkwells xsnk_n1 xsnk_n2 xsnk_g3 xsnk_kw1 xsnk_kw2 xsnk_kw3 xsnk_kw4 xsnk_kw5
++ xsnk_kw6 vr2 0 stack_sink_wells
+xsht vret we gs gsb short_on vh vr2 vr1 0 xsht_pw1 xsht_pw3 xsht_n1 xsht_g3 xsht_kw1
++ xsht_kw2 xsht_kw3 xsht_kw4 xsht_kw5 xsht_kw6 stack_short
+xshtwells xsht_pw1 xsht_pw3 xsht_n1 xsht_g3 gs xsht_kw1 xsht_kw2 xsht_kw3 xsht_kw4
++ xsht_kw5 xsht_kw6 vr2 vr1 0 stack_short_wells
 xcmp x cal calb pre preb strobe comp ibcmp vr1 vdd 0 comparator
 
 * WE held by the bench through 1 Ohm

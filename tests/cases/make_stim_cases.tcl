@@ -67,7 +67,8 @@ proc reference {cathodic_full anodic_full cathodic_small anodic_small short_clos
         i_vh $supply_vh \
         i_vdd [list 0 10e-6 1e-3 10e-6] \
         i_vr1 [list 0 5e-6 1e-3 5e-6] \
-        i_vr2 [list 0 -1e-6 1e-3 -1e-6]]
+        i_vr2 [list 0 -1e-6 1e-3 -1e-6] \
+        sample_run [list 0 0 1e-3 0]]
 }
 
 # Shift every value of a point list
@@ -102,3 +103,13 @@ write_case stim_no_supply.dat [dict remove $signals i_vdd i_vr1 i_vr2] 1e-6 900e
 
 # No drive columns of the logic
 write_case stim_no_drive.dat [dict remove $signals sink_on source_on] 1e-6 900e-6
+
+# A mismatch sample, which stops after the full-scale cycle
+set sample [dict replace $signals sample_run [list 0 1 1e-3 1]]
+write_case stim_sample.dat $sample 1e-6 290e-6
+
+# The same record cut short in a run that is not a sample
+write_case stim_cut.dat $signals 1e-6 290e-6
+
+# No column that says whether the run is a sample
+write_case stim_no_sample.dat [dict remove $signals sample_run] 1e-6 900e-6
