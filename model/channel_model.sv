@@ -23,6 +23,7 @@ module channel_model #(
     parameter real electrode_nf   = 100.0,    // capacitance of each electrode
     parameter real tissue_kohm    = 5.0,      // tissue between the electrodes
     parameter real divider_mohm   = 16.0,     // WE-end gate dividers of the stacks, WE to vret
+    parameter real comp_mohm      = 66.0,     // short's compensation divider, WE to its gate drive
     parameter real short_kohm     = 1.0,      // closed return short
     parameter real step_ns        = 10.0      // time step of the model
 ) (
@@ -151,18 +152,22 @@ module channel_model #(
         real drive;
         real conductance;
         real settled;
+        real drive_v;
 
         #(step_ns);
 
-        drive       = (i_source_ua - i_sink_ua) * 1e-6;
-        conductance = 1.0 / (divider_mohm * 1e6) + (short_on ? 1.0 / (short_kohm * 1e3) : 0.0);
+        // The short's gate drive sits at vr2 while the short is open, at vr1 while closed
+        drive_v     = (short_on ? -vh_v : vh_v) / 6.0;
+        drive       = (i_source_ua - i_sink_ua) * 1e-6 + drive_v / (comp_mohm * 1e6);
+        conductance = 1.0 / (divider_mohm * 1e6) + 1.0 / (comp_mohm * 1e6)
+                    + (short_on ? 1.0 / (short_kohm * 1e3) : 0.0);
 
         if (electrode_on) begin
             // Electrode on WE: its 100 nF swamps the node, so WE follows from the drive
             we_v    = (we_charge_v + ret_charge_v + drive * tissue_r) / (1.0 + tissue_r * conductance);
             i_we_ua = (drive - we_v * conductance) * 1e6;
         end else begin
-            // Node on its own capacitance, pulled to vret by the dividers and the short
+            // Node on its own capacitance, pulled by the dividers and the short
             settled = drive / conductance;
             we_v    = settled + (we_v - settled) * $exp(-step_s * conductance / node_f);
             i_we_ua = 0.0;
