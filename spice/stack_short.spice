@@ -47,10 +47,48 @@ xkeepwell7 kw6 kw6 vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 a
 
 * divide WE onto the WE-end gate
 * Open, g3 = vret + (WE - vret) / 3, which spans vr1 to vr2 as WE spans the supply.
+* Every divider resistor is drawn from equal snakes of 2233 um, two in series for 4470 um.
 xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ 33 MOhm
 xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2230 $ 16 MOhm
-xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ WE share a third, hold share about 0.55
-xhold g3 hp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ rail share, includes the WE-end gate load
+* The coupling and hold capacitors are 12 and 23 equal units of 4.9 x 4.9 um (289 and
+* 552 um2, as one 17 x 17 and one 23.5 x 23.5 capacitor), drawn in common centroid.
+* The WE share is about a third and the hold share about 0.55, which includes the
+* WE-end gate load.
+xcouple1 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple2 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple3 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple4 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple5 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple6 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple7 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple8 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple9 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple10 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple11 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple12 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold1 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold2 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold3 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold4 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold5 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold6 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold7 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold8 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold9 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold10 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold11 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold12 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold13 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold14 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold15 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold16 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold17 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold18 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold19 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold20 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold21 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold22 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold23 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * return the opening charge
 * Opening drops g3 by 2.4 V and pulls 1.4 pC out of WE through xcouple. The rising
@@ -61,11 +99,4 @@ xcompwe we cm sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.36 pF in series with its 
 xcompgs cm gsb sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xrcmwe we cm vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ 33 MOhm, 0.1 uA into WE during calibration
 xrcmgs cm gsb vss sky130_fd_pr__res_xhigh_po_0p35 l=4470
-
-* add wire loads
-cw_n1 n1 vss 10f
-cw_n2 n2 vss 10f
-cw_g2 g2 vss 5f
-cw_g3 g3 vss 10f
-cw_hp hp vss 5f
 .ends stack_short
