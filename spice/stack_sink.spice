@@ -28,11 +28,6 @@ xclamphi g3 vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 
 * follower with WE near vh, holds its p-well just below the deep n-well.
 xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ two units of 2235 um, 33 MOhm
 xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2235 $ one unit
-xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ WE share of the divider
-xhold g3 vret sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ rail share, with the gate, clamp and resistor loads
-
-* add wire loads
-cw_n1 n1 vss 10f
-cw_n2 n2 vss 20f
-cw_g3 g3 vss 10f
+xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ WE share of the divider, drawn as two units of 14.85 um
+xhold g3 vret sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7 $ rail share, drawn as four units of 14.85 um
 .ends stack_sink
