@@ -19,14 +19,16 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all help pdk build layout sim block crossings logic flow test check pending plots datasheet model-records clean
+.PHONY: all help pdk build layout sim block crossings logic flow test check pending plots layout-plots datasheet model-records clean
 
 all: build
 
 help:
 	@echo "make build    the default (also make, make all): the logic compiled for the co-simulation, and the stress probes"
 	@echo "make pdk      check that PDK_ROOT (now $(PDK_ROOT)) holds sky130A"
-	@echo "make sim      one bench at one corner through signoff sim (BENCH=$(BENCH) CORNER=$(CORNER) SAMPLES=$(SAMPLES))"
+	@echo "make sim      one bench at one corner through signoff sim (BENCH=$(BENCH) CORNER=$(CORNER) SAMPLES=$(SAMPLES)),"
+	@echo "              BENCH=stim|stress|open_lead|compliance|inl|cal|settling|preamp|model, CORNER=typ|slow|fast;"
+	@echo "              a bench runs once for each condition its rows name (stress at fast: 13.4 V, and 13.4 V at 0 C)"
 	@echo "make check    the project's tests, the layouts, then signoff run on every configuration in signoff/"
 	@echo "make test     the project's tests alone"
 	@echo "make layout   the drawn blocks, from layout/*.tcl to build/layout/*.gds"
@@ -36,6 +38,7 @@ help:
 	@echo "make logic    the logic testbenches around the model in Icarus, with the reset test (seconds)"
 	@echo "make flow     the logic through the OpenROAD flow on sky130hd, into build/flow (about 2 minutes)"
 	@echo "make plots    the plots in doc/plots, from the stim and inl benches at typ and a compliance sweep at slow"
+	@echo "make layout-plots  the pictures of the drawn blocks in doc/plots, from build/layout"
 	@echo "make datasheet  the datasheet's results, area and stress tables from a sign-off run"
 	@echo "              (RUN=\"CI run of commit ..., DATE\" RESULTS=build/signoff)"
 	@echo "make model-records  the model's long records in doc/model_records.rst, from the model bench at typ"
@@ -75,14 +78,15 @@ build/layout/%.gds: layout/%.tcl
 
 # One bench at one corner, nominal matching unless SAMPLES is set
 SIM_TIME_stim       := about 1.5 minutes
-SIM_TIME_stress     := about 5 minutes
+SIM_TIME_stress     := about 10 minutes
+SIM_TIME_open_lead  := about 5 minutes
 SIM_TIME_cal        := about 2 minutes
 SIM_TIME_compliance := about 1 minute
 SIM_TIME_inl        := under half a minute
 SIM_TIME_settling   := under half a minute
 SIM_TIME_preamp     := under half a minute
 
-sim: pdk $(COSIM) layout $(if $(filter stress,$(BENCH)),$(PROBES))
+sim: pdk $(COSIM) layout $(PROBES)
 	@echo "sim: the $(BENCH) bench at $(CORNER) through signoff sim, $(or $(SIM_TIME_$(BENCH)),a few minutes) a run;\
 	 it prints nothing until the bench ends"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
@@ -139,6 +143,9 @@ plots: layout
 	gnuplot -e "data='build/plots/trim_steps.dat'; out='doc/plots/trim_typ.png'; label='inl bench trim steps at code 31, typ, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_trim.gp
 	gnuplot -e "source='$(SWEEP_RUN)/source.dat'; sink='$(SWEEP_RUN)/sink.dat'; out='doc/plots/compliance_slow.png'; \
 	    label='compliance sweep, slow, trim at mid-code, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_compliance.gp
+	$(MAKE) layout-plots
+
+layout-plots: layout
 	for gds in $(LAYOUTS); do \
 	    klayout -zz -r scripts/layout_png.py -rd gds=$$gds -rd png=doc/plots/$$(basename $$gds .gds)_layout.png \
 	        -rd width=640 -rd height=640 || exit 1; \

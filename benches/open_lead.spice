@@ -4,11 +4,12 @@
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 
-* Supplies ramped over 40 us, so that the rails lag vh by less than 0.2 V, and
-* vr1 and vr2 off by rail_error in the direction that widens the middle tier
+* Supplies ramped over 40 us, so that the rails lag vh by less than 0.2 V. With
+* rail_error set, vr1 and vr2 sit off by it in the direction that widens the
+* middle tier, and vret sits high by it.
 .param rail_error=0
 xsupply vh vr2 vr1 vret vdd iref 0 bench_supply t_up=40u
-+ r2_error={rail_error} r1_error={-rail_error}
++ r2_error={rail_error} r1_error={-rail_error} ret_error={rail_error}
 vground vss 0 0
 xchannel vh vr2 vr1 vret vdd vss iref clk enable cal_rst_n cathodic anodic
 + code4 code3 code2 code1 code0 we cal_done channel

@@ -413,7 +413,7 @@ if {[catch {
     puts "stack_short: [dict size $mos] transistors generated"
 
     # Divider capacitors
-    # The coupling and hold pair is built from equal units, 12 and 23 of them.
+    # The coupling and hold pair is built from equal units, 14 and 21 of them.
     set unit_side 4.9
     foreach {key w l} [list unit $unit_side $unit_side kick 10 10 hold 16 16 comp 19 19] {
         set made [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
@@ -556,11 +556,11 @@ if {[catch {
     # in that order upwards: a coupling unit reaches up to the first two,
     # a hold unit down to the last two.
     set pattern {
-        {h c h h h c h}
-        {c h h c h h c}
-        {h h c h c h h}
         {c h h c h h c}
         {h c h h h c h}
+        {c h c h c h c}
+        {h c h h h c h}
+        {c h h c h h c}
     }
     set unit [dict get $cells cap/unit]
     lassign [dict get $unit capm] mx0 my0 mx1 my1
@@ -595,7 +595,7 @@ if {[catch {
             }
         }
     }
-    if {[dict get $counts c] != 12 || [dict get $counts h] != 23} {
+    if {[dict get $counts c] != 14 || [dict get $counts h] != 21} {
         error "the capacitor pattern holds [dict get $counts c] coupling and [dict get $counts h] hold units"
     }
 
@@ -625,7 +625,7 @@ if {[catch {
     terminal caps g3 $g3_bar [expr {$gap_bottom + $g3_line}] m4
     terminal caps hp $hp_bar [expr {$gap_bottom + $hp_line}] m3
     terminal caps we $we_bar [expr {$gap_bottom + $we_line}] m4
-    puts "stack_short: 12 coupling and 23 hold units placed in common centroid"
+    puts "stack_short: 14 coupling and 21 hold units placed in common centroid"
 
     # Gate capacitors of ms2 and the charge return pair, beside the array
     set x [expr {$we_bar + 3.0}]

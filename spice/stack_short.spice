@@ -50,10 +50,9 @@ xkeepwell7 kw6 kw6 vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 a
 * Every divider resistor is drawn from equal snakes of 2233 um, two in series for 4470 um.
 xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ 33 MOhm
 xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2230 $ 16 MOhm
-* The coupling and hold capacitors are 12 and 23 equal units of 4.9 x 4.9 um (289 and
-* 552 um2, as one 17 x 17 and one 23.5 x 23.5 capacitor), drawn in common centroid.
-* The WE share is about a third and the hold share about 0.55, which includes the
-* WE-end gate load.
+* The coupling and hold capacitors are 14 and 21 equal units of 4.9 x 4.9 um, in common
+* centroid. Fast edges see a WE share of about 0.4, above the resistors' third, so that
+* the gate pulls ms3's source up with a fast WE rise before its drain runs 5.5 V ahead.
 xcouple1 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple2 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple3 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
@@ -66,6 +65,8 @@ xcouple9 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple10 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple11 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple12 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple13 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcouple14 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold1 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold2 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold3 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
@@ -87,8 +88,6 @@ xhold18 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold19 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold20 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold21 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-xhold22 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-xhold23 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * return the opening charge
 * Opening drops g3 by 2.4 V and pulls 1.4 pC out of WE through xcouple. The rising
