@@ -463,11 +463,11 @@ proc rows_of {config tables values corners} {
     return $rows
 }
 
-# Stress figures printed beside peak_v in each stress run's log
+# Stress figures printed beside peak_v in each stress and open-lead run's log
 proc stress_rows {results config values} {
     set rows {}
     foreach spec [dict get $config specs] {
-        if {[dict get $spec figure] ne "stress.peak_v"} {
+        if {![regexp {^(stress|open_lead)\.peak_v$} [dict get $spec figure] -> bench]} {
             continue
         }
         set row_name [dict get $spec name]
@@ -477,16 +477,16 @@ proc stress_rows {results config values} {
         foreach pair [dict get $values $row_name] {
             lassign $pair where peak
             set folder [string map {" " _ = _} $where]
-            set log [file join $results [dict get $config name] spec stress $folder run.log]
+            set log [file join $results [dict get $config name] spec $bench $folder run.log]
             set text [slurp $log "stress log"]
             set figures [dict create]
-            foreach {- key value} [regexp -all -inline -line {^(peak_v|peak_thin_v|well_reverse_min) = (\S+)$} $text] {
+            foreach {- key value} [regexp -all -inline -line {^(peak_v|peak_thin_v|well_forward_v) = (\S+)$} $text] {
                 dict set figures $key $value
             }
-            foreach {- key device} [regexp -all -inline -line {^stress: (largest on a 5 V device|largest on a 1.8 V device|least reverse bias on a p-well) at (.+)$} $text] {
+            foreach {- key device} [regexp -all -inline -line {^stress: (largest on a 5 V device|largest on a 1.8 V device|largest forward bias on a p-well) at (.+)$} $text] {
                 dict set figures $key $device
             }
-            foreach key {peak_v peak_thin_v well_reverse_min {largest on a 5 V device} {largest on a 1.8 V device} {least reverse bias on a p-well}} {
+            foreach key {peak_v peak_thin_v well_forward_v {largest on a 5 V device} {largest on a 1.8 V device} {largest forward bias on a p-well}} {
                 if {![dict exists $figures $key]} {
                     error "$log does not print '$key'"
                 }
@@ -494,10 +494,10 @@ proc stress_rows {results config values} {
             if {[figure [dict get $figures peak_v]] ne [figure $peak]} {
                 error "$log gives peak_v = [dict get $figures peak_v], values.csv $peak"
             }
-            lappend rows [list $where \
+            lappend rows [list "$bench $where" \
                 [figure [dict get $figures peak_v]] "`[dict get $figures {largest on a 5 V device}]`" \
                 [figure [dict get $figures peak_thin_v]] "`[dict get $figures {largest on a 1.8 V device}]`" \
-                [figure [dict get $figures well_reverse_min]] "`[dict get $figures {least reverse bias on a p-well}]`"]
+                [figure [dict get $figures well_forward_v]] "`[dict get $figures {largest forward bias on a p-well}]`"]
         }
     }
     return $rows
@@ -700,7 +700,7 @@ if {[catch {
         error "no configuration has a stress row with values"
     }
     set stress_body "$signature\n\n"
-    append stress_body [table_text {Run {peak_v (V)} {on} {peak_thin_v (V)} {on} {well_reverse_min (V)} {at}} $stress]
+    append stress_body [table_text {Run {peak_v (V)} {on} {peak_thin_v (V)} {on} {well_forward_v (V)} {at}} $stress]
 
     # Write the datasheet in one step
     set text [slurp $datasheet datasheet]

@@ -86,10 +86,10 @@ check "area total" {[lrange [row $text total] 1 3] eq {15 100 35}}
 check "drawn blocks not summed from the schematic" {[row $text dac_array] eq ""}
 
 # Stress figures beside peak_v
-set cells [row $text "fast vdd=13.4"]
-check "stress at fast" {[lindex $cells 1] == 5.2939 && [lindex $cells 3] == 2.0549 && [lindex $cells 5] == -0.20823}
+set cells [row $text "stress fast vdd=13.4"]
+check "stress at fast" {[lindex $cells 1] == 5.2939 && [lindex $cells 3] == 2.0549 && [lindex $cells 5] == 0.20823}
 check "stress at fast, its devices" {[lindex $cells 2] eq "`xchannel.xcore.xbias.xsinkcmp d-s`" && [lindex $cells 6] eq "`xchannel.xcore.xsnk.xwellmn3`"}
-check "stress at typ" {[lindex [row $text "typ vdd=13.4"] 1] == 5.3018}
+check "stress at typ" {[lindex [row $text "stress typ vdd=13.4"] 1] == 5.3018}
 
 # Text outside the markers is kept, and a second run changes nothing
 check "text around the tables kept" {[string first "Text between the tables stays." $text] > 0 && [string first "old stress" $text] < 0}
