@@ -250,9 +250,10 @@ if {[catch {
         }
         set devices($name) $device
     }
-    set resistor_units 67
-    set resistor_we_units 40
-    set resistor [generate sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 100 nx $resistor_units guard 1]
+    # Ten strips of 134.76 um and their nine bends extract as 1349.97 um. A
+    # strip length on the 10 nm grid keeps the snake's halves on Magic's grid.
+    set snake_strips 10
+    set snake [generate sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 134.76 nx $snake_strips snake 1 guard 0]
     set capacitor_side 9
     set capacitor [generate sky130_fd_pr__cap_mim_m3_1 w $capacitor_side l $capacitor_side nx 1 ny 1]
 
@@ -296,42 +297,60 @@ if {[catch {
     }
     set channel_top [expr {$channel_y + [llength $tracks] * $track_pitch}]
 
-    # Place the divider resistors: one row of 100 um units, xrwe on the
-    # left and xrret on the right
-    lassign [dict get $resistor box] bx0 by0 bx1 by1
-    lassign [dict get $resistor ends] ex0 ey0 ex1 ey1
-    set resistor_x [expr {-$bx0}]
-    set resistor_y [expr {$channel_top + 2.5 - $by0}]
-    place $resistor divider_resistors $resistor_x $resistor_y
-    set unit_pitch [expr {($ex1 - $ex0 - 0.35) / ($resistor_units - 1)}]
-    set bar_x0 [expr {$resistor_x + $ex0 + 0.175}]
-    set end_top [expr {$resistor_y + $ey1 - 1.08}]
-    set end_bottom [expr {$resistor_y + $ey0 + 1.08}]
-
-    # Chain the units in series
-    for {set unit 0} {$unit < $resistor_units - 1} {incr unit} {
-        if {$unit == $resistor_we_units - 1} {
-            continue
-        }
-        set unit_x [expr {$bar_x0 + $unit * $unit_pitch}]
-        if {$unit % 2 == 0} {
-            set end_y $end_top
-        } else {
-            set end_y $end_bottom
-        }
-        rect m1 [expr {$unit_x - 0.125}] [expr {$end_y - 0.5}] [expr {$unit_x + $unit_pitch + 0.125}] [expr {$end_y + 0.5}]
+    # Place the divider snakes in one row, xrwe and xrret alternating
+    # In the order we, ret, we, ret, we both resistors have their centroid on
+    # the middle snake, and the strips keep one pitch across the row.
+    set snakes {
+        rwe_a we we_ab
+        rret_a g3 ret_ab
+        rwe_b we_ab we_bc
+        rret_b ret_ab vret
+        rwe_c we_bc g3
     }
-    set we_end_x $bar_x0
-    via $we_end_x $end_bottom m1 m3
-    drop we $we_end_x $end_bottom
-    set tap_x [expr {$bar_x0 + ($resistor_we_units - 0.5) * $unit_pitch}]
-    rect m1 [expr {$tap_x - $unit_pitch / 2.0 - 0.125}] [expr {$end_bottom - 0.5}] \
-        [expr {$tap_x + $unit_pitch / 2.0 + 0.125}] [expr {$end_bottom + 0.5}]
-    via $tap_x $end_bottom m1 m3
-    drop g3 $tap_x $end_bottom
-    set ret_end_x [expr {$bar_x0 + ($resistor_units - 1) * $unit_pitch}]
-    via $ret_end_x $end_top m1 m2
-    puts "stack_source: $resistor_units resistor units placed"
+    lassign [dict get $snake box] rx0 ry0 rx1 ry1
+    lassign [dict get $snake ends] ex0 ey0 ex1 ey1
+    set strip_pitch [expr {($ex1 - $ex0 - 0.35) / ($snake_strips - 1)}]
+    set snake_pitch [expr {$snake_strips * $strip_pitch}]
+    set joint_y [dict create g3 [expr {$channel_top + 1.0}] ret_ab [expr {$channel_top + 1.7}] \
+        we_ab [expr {$channel_top + 2.4}] we_bc [expr {$channel_top + 2.4}]]
+    set end_y [expr {$channel_top + 3.3}]
+    set resistor_x [expr {-$rx0}]
+    set resistor_y [expr {$end_y + 0.35 - $ey0}]
+    set joint_ends [dict create]
+    set index 0
+    foreach {instance first second} $snakes {
+        set x [expr {$resistor_x + $index * $snake_pitch}]
+        place $snake $instance $x $resistor_y
+        foreach net [list $first $second] end_x [list [expr {$x + $ex0 + 0.175}] [expr {$x + $ex1 - 0.175}]] {
+            # Contact the end below its poly contact
+            rect li [expr {$end_x - 0.175}] [expr {$end_y - 0.2}] [expr {$end_x + 0.175}] [expr {$end_y + 0.45}]
+            pad mcon $end_x $end_y 0.085
+            rect m1 [expr {$end_x - 0.145}] [expr {$end_y - 0.2}] [expr {$end_x + 0.145}] [expr {$end_y + 0.2}]
+            if {[dict exists $joint_y $net]} {
+                dict lappend joint_ends $net $end_x
+            } else {
+                via $end_x $end_y m1 m3
+                drop $net $end_x $end_y
+            }
+        }
+        incr index
+    }
+    set resistor_right [expr {$resistor_x + ($index - 1) * $snake_pitch + $rx1}]
+    set resistor_top [expr {$resistor_y + $ry1}]
+
+    # Join the snakes in series on m2 below their ends, and take g3 down
+    dict for {net xs} $joint_ends {
+        set y [dict get $joint_y $net]
+        foreach x $xs {
+            wire m1 0.23 $x $end_y $x $y
+            via $x $y m1 m2
+        }
+        wire m2 0.4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+    }
+    set g3_x [lindex [dict get $joint_ends g3] 0]
+    via $g3_x [dict get $joint_y g3] m2 m3
+    drop g3 $g3_x [dict get $joint_y g3]
+    puts "stack_source: [expr {[llength $snakes] / 3}] resistor snakes placed"
 
     # Place the divider capacitors in one column of equal units
     # Alternate units from the bottom make a common-centroid pair: six of
@@ -341,7 +360,7 @@ if {[catch {
     lassign [dict get $capacitor plate] px0 py0 px1 py1
     lassign [dict get $capacitor bottom_contact] sx0 sy0 sx1 sy1
     set capacitor_pitch [expr {$cy1 - $cy0 + 1.6}]
-    set capacitor_x [expr {$resistor_x + $bx1 + 3.0 - $cx0}]
+    set capacitor_x [expr {$resistor_right + 3.0 - $cx0}]
     set capacitor_y0 [expr {$channel_top + 6.0 - $cy0}]
     set plate_x [expr {$capacitor_x + ($px0 + $px1) / 2.0}]
     set we_x [expr {$plate_x - 2.2}]
@@ -376,9 +395,7 @@ if {[catch {
     via $we_x $join_y m4 m5
     wire m4 0.6 $g3_bus_x [dict get $track_y g3] $g3_bus_x $last_y
     wire m4 0.6 $we_x [dict get $track_y we] $we_x $join_y
-    wire m3 0.6 $vret_bus_x [dict get $track_y vret] $vret_bus_x [expr {max($last_y, $end_top)}]
-    wire m2 0.4 $ret_end_x $end_top $vret_bus_x $end_top
-    via $vret_bus_x $end_top m2 m3
+    wire m3 0.6 $vret_bus_x [dict get $track_y vret] $vret_bus_x $last_y
     puts "stack_source: [llength $pattern] capacitor units placed"
 
     # Run every terminal to its track
@@ -405,16 +422,12 @@ if {[catch {
 
     # Ring the block with a substrate tap tied to vss
     set block_right [expr {$vret_bus_x + 0.3}]
-    set block_top [expr {max($capacitor_top, $resistor_y + $by1)}]
+    set block_top [expr {max($capacitor_top, $resistor_top)}]
     set ring_x0 [expr {$port_x - 2.0}]
     set ring_y0 -2.0
     set ring_x1 [expr {$block_right + 2.0}]
     set ring_y1 [expr {$block_top + 2.0}]
     ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 mvpsd mvpsc psub
-
-    # Tie the resistors' tap ring to the block ring
-    set tie_y [expr {$resistor_y + ($by0 + $by1) / 2.0}]
-    rect li $ring_x0 [expr {$tie_y - 0.3}] [expr {$resistor_x + $bx0 + 0.3}] [expr {$tie_y + 0.3}]
     puts "stack_source: routed"
 
     # Ports on metal, vh on a piece of its own
@@ -424,7 +437,7 @@ if {[catch {
         pin $net [expr {[lsearch $port_order $net] + 1}] m2 $port_x [expr {$y - 0.2}] [expr {$port_x + 0.5}] [expr {$y + 0.2}]
     }
     pin vh [expr {[lsearch $port_order vh] + 1}] m2 $port_x [expr {$channel_top - 0.2}] [expr {$port_x + 1.0}] [expr {$channel_top + 0.2}]
-    set vss_y [expr {$tie_y + 1.5}]
+    set vss_y [expr {($ring_y0 + $ring_y1) / 2.0}]
     via $ring_x0 $vss_y li m1
     pin vss [expr {[lsearch $port_order vss] + 1}] m1 [expr {$ring_x0 - 0.16}] [expr {$vss_y - 0.16}] [expr {$ring_x0 + 0.16}] [expr {$vss_y + 0.16}]
 

@@ -17,8 +17,8 @@ xclamphi g3 vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 
 * divide WE onto the WE-end gate
 * g3 = vret + 0.4 (WE - vret) at DC and for fast edges alike, so no WE edge takes g3
 * far outside vr1 to vr2.
-xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4000 $ 29 MOhm
-xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2700 $ 20 MOhm, 12 MOhm seen from g3
+xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4050 $ three snakes of 1350 um, 29 MOhm
+xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2700 $ two snakes, 20 MOhm, 12 MOhm seen from g3
 xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=5 $ WE share of the divider, five units
 xhold g3 vret sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=6 $ rail share, six units, with the gate, clamp and resistor loads
 .ends stack_source
