@@ -231,15 +231,21 @@ if {[catch {
         [expr {2 * $clamp_half + 0.36}] [expr {$clamp_w + 1.0}] \
         w $clamp_w l $stack_l nf $clamp_nf guard 0
     make_device keeper sky130_fd_pr__pfet_g5v0d10v5 1.44 1.42 w 0.42 l $stack_l nf 1 guard 0
-    set unit_side 14.85
-    make_device unit_cap sky130_fd_pr__cap_mim_m3_1 16.71 15.25 w $unit_side l $unit_side
-    set unit_length 74.5
-    set stripes 92
+    set unit_side 10
+    make_device unit_cap sky130_fd_pr__cap_mim_m3_1 11.86 10.4 w $unit_side l $unit_side
+
+    # Divider snakes of 30 strips, with a single strip of the same height as a dummy
+    # Magic counts each of the 29 bends in a snake's length, so strips of 74.33 um
+    # extract as 2234.9 um. Lengths off the 0.01 um grid extract unevenly.
+    set strips 30
+    set strip_length 74.33
     set stripe_pitch 0.83
-    set stripe_reach [expr {$unit_length / 2.0 + 2.08}]
-    make_device divider sky130_fd_pr__res_xhigh_po_0p35 \
-        [expr {($stripes - 1) * $stripe_pitch + 0.35}] [expr {2 * $stripe_reach}] \
-        l $unit_length nx $stripes guard 0
+    set snake_half_y [expr {$strip_length / 2.0 + 1.34}]
+    make_device snake sky130_fd_pr__res_xhigh_po_0p35 \
+        [expr {($strips - 1) * $stripe_pitch + 0.35}] [expr {2 * $snake_half_y}] \
+        l $strip_length nx $strips snake 1 guard 0
+    make_device dummy sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {2 * $snake_half_y}] \
+        l [expr {$strip_length - 1.48}] nx 1 guard 0
     load $cell
     puts "stack_sink: devices generated"
 
@@ -468,119 +474,138 @@ if {[catch {
     via $vr2_bar $ring_top_y m1 m2
     puts "stack_sink: channel routed"
 
-    # Capacitor array in common centroid: hold units (H) either side of the
-    # coupling units (C) in both rows, H C H over H C H
-    # Each unit's top plate is metal 4 over the capacitor, and its bottom
-    # plate is metal 3 brought up to a metal 4 strip along its right side.
-    set array_x 31.0
-    set unit_pitch_x 18.5
-    set unit_pitch_y 17.25
-    set plate_dx -0.73
-    set plate_half_y 7.23
-    set strip_x0 7.855
-    set strip_x1 8.335
-    set unit_half_x 8.355
-    set unit_half_y 7.625
+    # Capacitor array in common centroid, rows bottom up: coupling units (c),
+    # hold units (h) and dummies (d) with both plates on vret
+    # A coupling unit reaches up into the gap above it, the others down into
+    # the gap below. Each gap carries, upwards, a we line (metal 4), a g3
+    # line (metal 4) and a vret line (metal 3).
+    set pattern {
+        {h h c h h}
+        {d c h c d}
+        {h h c h h}
+    }
+    set array_x 34.0
+    set unit_pitch_x 13.01
+    set gap_height 4.63
+    set unit_pitch_y [expr {$unit_side + $gap_height}]
+    # The kit's unit has its contact strip on the right, so its capacitor sits
+    # 0.73 um left of the cell's centre.
+    set capm_dx -0.73
+    set we_offset 0.725
+    set g3_offset 2.165
+    set vret_offset 3.015
     set vret_y [expr {$pmos_well_top + 1.0}]
-    set array_bottom [expr {$vret_y + 1.8}]
-    set low_row [expr {$array_bottom + $unit_half_y}]
-    set high_row [expr {$low_row + $unit_pitch_y}]
-    set array_top [expr {$high_row + $unit_half_y}]
-    set columns [list [expr {$array_x - $unit_pitch_x}] $array_x [expr {$array_x + $unit_pitch_x}]]
-    foreach y [list $low_row $high_row] row {low high} {
-        foreach x $columns role {hold couple hold} side {left centre right} {
-            place unit_cap x${role}_${row}_$side $x $y
+    set gap_first [expr {$vret_y - $vret_offset}]
+    set counts {c 0 h 0 d 0}
+    for {set row 0} {$row < 3} {incr row} {
+        set bottom [expr {$gap_first + $row * $unit_pitch_y + $gap_height}]
+        set top [expr {$bottom + $unit_side}]
+        set below [expr {$bottom - $gap_height}]
+        for {set column 0} {$column < 5} {incr column} {
+            set kind [lindex $pattern $row $column]
+            dict incr counts $kind
+            set x [expr {$array_x + ($column - 2) * $unit_pitch_x}]
+            place unit_cap cap_${row}_$column [expr {$x - $capm_dx}] [expr {$bottom + $unit_side / 2.0}]
+            switch $kind {
+                c {
+                    rect m4 [expr {$x - 2.0}] [expr {$top - 0.5}] [expr {$x - 1.0}] [expr {$top + $we_offset}]
+                    rect m3 [expr {$x + 1.0}] $top [expr {$x + 2.0}] [expr {$top + $g3_offset}]
+                    via [expr {$x + 1.5}] [expr {$top + $g3_offset}] m3 m4
+                }
+                h {
+                    rect m4 [expr {$x - 2.0}] [expr {$below + $g3_offset}] [expr {$x - 1.0}] [expr {$bottom + 0.5}]
+                    rect m3 [expr {$x + 1.0}] [expr {$below + $vret_offset}] [expr {$x + 2.0}] $bottom
+                }
+                d {
+                    rect m4 [expr {$x - 2.0}] [expr {$below + $vret_offset}] [expr {$x - 1.0}] [expr {$bottom + 0.5}]
+                    via [expr {$x - 1.5}] [expr {$below + $vret_offset}] m3 m4
+                    rect m3 [expr {$x + 1.0}] [expr {$below + $vret_offset}] [expr {$x + 2.0}] $bottom
+                }
+            }
         }
     }
-
-    # g3: metal 5 straps over each row, from both hold top plates and the
-    # coupling unit's bottom plate strip, joined by a spine on the array's axis
-    set hold_left [lindex $columns 0]
-    set hold_right [lindex $columns 2]
-    foreach y [list $low_row $high_row] {
-        via [expr {$hold_left + $plate_dx}] $y m4 m5
-        via [expr {$hold_right + $plate_dx}] $y m4 m5
-        set strip_pad [expr {$array_x + $strip_x1 + 0.26}]
-        rect m4 [expr {$array_x + $strip_x0}] [expr {$y - 0.75}] [expr {$strip_pad + 0.75}] [expr {$y + 0.75}]
-        via [expr {$strip_pad + 0.1}] $y m4 m5
-        hwire m5 $y [expr {$hold_left + $plate_dx - 0.8}] [expr {$hold_right + $plate_dx + 0.8}] 1.6
+    if {[dict get $counts c] != 4 || [dict get $counts h] != 9} {
+        error "the capacitor pattern holds [dict get $counts c] coupling and [dict get $counts h] hold units"
     }
-    # Keep the via stack above the array clear of the capacitor's unrelated-metal 3 rule
-    set g3_top_via [expr {$array_top + 1.6}]
-    set g3_low_via [expr {$array_bottom - 1.95}]
-    vwire m5 $array_x $g3_low_via $g3_top_via 1.6
-    via $array_x $g3_top_via m3 m5
-    via $array_x $g3_low_via m4 m5
 
-    # Take g3 down to the channel in metal 4, clear of the vret line in metal 3
-    rect m4 [expr {$array_x - 0.65}] $g3_track [expr {$array_x + 0.65}] [expr {$g3_low_via + 0.65}]
-    hwire m3 $g3_track $gate3_x [expr {$array_x + 0.25}] 0.5
+    # Draw the lines in the four gaps
+    # we joins on a metal 4 bar right of the array and vret on a metal 3 bar
+    # inside it. The top gap takes vret only from the divider's end.
+    set array_left [expr {$array_x - 2 * $unit_pitch_x - 5.2}]
+    set array_right [expr {$array_x + 2 * $unit_pitch_x + 6.66}]
+    set vret_bar [expr {$array_right + 0.7}]
+    set we_right [expr {$array_right + 1.7}]
+    for {set gap 0} {$gap <= 3} {incr gap} {
+        set y [expr {$gap_first + $gap * $unit_pitch_y}]
+        if {$gap > 0} {
+            hwire m4 [expr {$y + $we_offset}] [expr {$array_left + 0.5}] [expr {$we_right + 0.25}] 0.35
+        }
+        hwire m4 [expr {$y + $g3_offset}] [expr {$array_left + 0.5}] [expr {$array_right - 0.5}] 0.45
+        via $array_x [expr {$y + $g3_offset}] m4 m5
+        if {$gap < 3} {
+            hwire m3 [expr {$y + $vret_offset}] [expr {$array_left + 0.5}] [expr {$vret_bar + 0.25}] 0.45
+        }
+    }
+    set top_gap [expr {$gap_first + 3 * $unit_pitch_y}]
+    vwire m3 $vret_bar $vret_y [expr {$top_gap + $vret_offset + 0.225}] 0.5
+    pin vret m3 [expr {$array_right - 3.0}] [expr {$vret_y - 0.2}] [expr {$array_right - 2.5}] [expr {$vret_y + 0.2}]
+
+    # Join the g3 lines with a metal 5 spine on the array's axis, and take
+    # g3 down to the channel in metal 4
+    set g3_low [expr {$gap_first + $g3_offset}]
+    set g3_high [expr {$top_gap + $g3_offset}]
+    vwire m5 $array_x $g3_low $g3_high 1.6
+    vwire m4 $array_x $g3_track $g3_low 0.5
     via $array_x $g3_track m3 m4
-
-    # we: join the coupling units' top plates between the rows
-    set couple_plate [expr {$array_x + $plate_dx}]
-    rect m4 [expr {$couple_plate - 2.0}] [expr {$low_row + $plate_half_y - 0.2}] \
-        [expr {$couple_plate + 2.0}] [expr {$high_row - $plate_half_y + 0.2}]
-
-    # vret: join the hold units' bottom plates in metal 3 between the rows
-    # and along a line under the array
-    foreach x [list $hold_left $hold_right] {
-        rect m3 [expr {$x + 6.0}] [expr {$low_row + $unit_half_y - 0.2}] \
-            [expr {$x + $unit_half_x}] [expr {$high_row - $unit_half_y + 0.2}]
-        rect m3 [expr {$x + 6.0}] [expr {$vret_y - 0.3}] [expr {$x + $unit_half_x}] [expr {$low_row - $unit_half_y + 0.2}]
-    }
-    hwire m3 $vret_y [expr {$hold_left + 6.0}] [expr {$hold_right + $unit_half_x}] 0.6
-    pin vret m3 [expr {$hold_right + 6.0}] [expr {$vret_y - 0.3}] [expr {$hold_right + 6.5}] [expr {$vret_y + 0.3}]
+    hwire m3 $g3_track $g3_bar [expr {$array_x + 0.25}] 0.5
     puts "stack_sink: capacitor array drawn"
 
-    # Divider: 92 stripes of one length in one row, outer stripes dummies
-    # tied to vss. Left to right the units form three groups of 30: the first
-    # half of xrwe, xrret, then the second half of xrwe. WE enters the right
-    # group's outer stripe, its far end jumps to the left group, and the left
-    # group ends on g3 beside the start of xrret, so that g3 sits on the array's axis.
-    set we_line [expr {$array_top + 3.4}]
+    # Divider: three snakes in a row, xrwe's two either side of xrret, with
+    # a dummy strip tied to vss at each end
+    # Strips are numbered 0 to 91 from the left dummy. WE enters the right
+    # snake at strip 90, its far end jumps to strip 1, and the left snake ends
+    # on g3 beside the start of xrret, so that g3 sits on the array's axis.
+    set we_line [expr {$top_gap + 4.2}]
     set jump_line [expr {$we_line + 1.2}]
-    set stripe_foot [expr {$jump_line + 1.0}]
-    set divider_y [expr {$stripe_foot + $stripe_reach - 0.03}]
+    set divider_bottom [expr {$jump_line + 1.4}]
+    set divider_y [expr {$divider_bottom + $snake_half_y}]
+    set divider_top [expr {$divider_bottom + 2 * $snake_half_y}]
     set first_stripe [expr {$array_x - 30.5 * $stripe_pitch}]
-    set divider_x [expr {$first_stripe + ($stripes - 1) / 2.0 * $stripe_pitch}]
-    place divider xdivider $divider_x $divider_y
-    set end_low [expr {$divider_y - $stripe_reach + 0.03}]
-    set end_high [expr {$divider_y + $stripe_reach - 0.03}]
-    set end_length 2.105
+    foreach name {xrwe_a xrret xrwe_b} first {1 31 61} {
+        place snake $name [stripe_x [expr {$first + 14.5}]] $divider_y
+    }
+    place dummy xdummy_left [stripe_x 0] $divider_y
+    place dummy xdummy_right [stripe_x 91] $divider_y
 
-    # Join the stripes in series at their ends
-    for {set stripe 1} {$stripe < 90} {incr stripe} {
-        set x [expr {$first_stripe + $stripe * $stripe_pitch}]
-        set next [expr {$x + $stripe_pitch}]
-        if {$stripe % 2 == 1} {
-            rect m1 [expr {$x - 0.125}] [expr {$end_high - 0.45}] [expr {$next + 0.125}] $end_high
-        } elseif {$stripe != 60} {
-            rect m1 [expr {$x - 0.125}] $end_low [expr {$next + 0.125}] [expr {$end_low + 0.45}]
-        }
+    # Contact the snakes' ends from below
+    set foot [expr {$divider_bottom - 0.35}]
+    foreach stripe {1 30 31 60 61 90} {
+        set x [stripe_x $stripe]
+        rect li [expr {$x - 0.175}] [expr {$divider_bottom - 0.55}] [expr {$x + 0.175}] [expr {$divider_bottom + 0.1}]
+        via $x $foot li m1
     }
 
     # Ring the divider with substrate taps and tie the dummies to them
     set ring_x0 [expr {$first_stripe - 0.175 - 0.46 - 1.0}]
-    set ring_x1 [expr {$first_stripe + ($stripes - 1) * $stripe_pitch + 0.175 + 0.46 + 1.0}]
-    set ring_y0 [expr {$end_low - 0.03 - 0.2 - 1.0}]
-    set ring_y1 [expr {$end_high + 0.03 + 0.2 + 1.0}]
+    set ring_x1 [expr {[stripe_x 91] + 0.175 + 0.46 + 1.0}]
+    set ring_y0 [expr {$divider_bottom - 1.23}]
+    set ring_y1 [expr {$divider_top + 1.23}]
     tap_ring p $ring_x0 $ring_y0 $ring_x1 $ring_y1 $tap_width
     foreach stripe {0 91} edge [list $ring_x0 $ring_x1] {
-        set x [expr {$first_stripe + $stripe * $stripe_pitch}]
-        rect m1 $x $end_low $edge [expr {$end_low + 0.45}]
-        rect m1 $x [expr {$end_high - 0.45}] $edge $end_high
+        set x [stripe_x $stripe]
+        rect m1 $x [expr {$divider_bottom + 0.03}] $edge [expr {$divider_bottom + 0.48}]
+        rect m1 $x [expr {$divider_top - 0.48}] $edge [expr {$divider_top - 0.03}]
     }
 
-    # Take the divider's free ends down: g3 and vret in metal 3, the jump in
-    # metal 2, WE in metal 4
-    set foot [expr {$end_low + 0.6}]
-    set g3_x [expr {([stripe_x 30] + [stripe_x 31]) / 2.0}]
-    rect m1 [expr {[stripe_x 30] - 0.125}] $end_low [expr {[stripe_x 31] + 0.125}] [expr {$end_low + 0.45}]
-    via $g3_x $foot m1 m3
-    vwire m3 $g3_x $g3_top_via $foot 0.5
+    # Take the divider's ends down: g3 to the spine and vret to the top
+    # gap in metal 3, the jump in metal 2, WE in metal 4
+    rect m1 [expr {[stripe_x 30] - 0.165}] [expr {$foot - 0.165}] [expr {[stripe_x 31] + 0.165}] [expr {$foot + 0.165}]
+    via $array_x $foot m1 m3
+    vwire m3 $array_x $g3_high $foot 0.5
+    via $array_x $g3_high m3 m4
     via [stripe_x 60] $foot m1 m3
-    vwire m3 [stripe_x 60] [expr {$array_top - 1.0}] $foot 0.5
+    vwire m3 [stripe_x 60] [expr {$top_gap + $vret_offset}] $foot 0.5
+    hwire m3 [expr {$top_gap + $vret_offset}] [expr {[stripe_x 60] - 0.25}] [expr {$vret_bar + 0.25}] 0.45
     foreach stripe {1 61} {
         via [stripe_x $stripe] $foot m1 m2
         vwire m2 [stripe_x $stripe] [expr {$jump_line - 0.25}] $foot 0.38
@@ -591,14 +616,11 @@ if {[catch {
     puts "stack_sink: divider drawn"
 
     # WE: the stack's bar rises on the left to a metal 4 line under the
-    # divider, which feeds the coupling units' top plates and the divider
+    # divider, which the array's we bar and the divider's end join
     vwire m2 $we_bar $bar_top $we_line 0.8
     via $we_bar $we_line m2 m4
     hwire m4 $we_line [expr {$we_bar - 0.25}] [expr {[stripe_x 90] + 0.25}] 1.0
-    foreach dx {-4.27 4.27} {
-        set x [expr {$couple_plate + $dx}]
-        vwire m4 $x [expr {$high_row + $plate_half_y - 0.2}] $we_line 1.0
-    }
+    vwire m4 $we_right [expr {$gap_first + $unit_pitch_y + $we_offset}] $we_line 0.5
     pin we m2 [expr {$we_bar - 0.4}] [expr {$pmos_y - 0.5}] [expr {$we_bar + 0.4}] [expr {$pmos_y + 0.5}]
 
     # Outer guard ring, joined to the divider's ring and to mn1's taps

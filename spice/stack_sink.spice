@@ -26,8 +26,23 @@ xclamphi g3 vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 
 * divide WE onto the WE-end gate
 * g3 = vret + (WE - vret) / 3 meets vr2 as WE meets vh, so that mn3, a source
 * follower with WE near vh, holds its p-well just below the deep n-well.
-xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ two units of 2235 um, 33 MOhm
-xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2235 $ one unit
-xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ WE share of the divider, drawn as two units of 14.85 um
-xhold g3 vret sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7 $ rail share, drawn as four units of 14.85 um
+xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ two snakes of 2235 um, 33 MOhm
+xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2235 $ one snake
+* The coupling and hold capacitors are 4 and 9 equal units of 10 x 10 um, in common
+* centroid. Their WE share of 0.31 lies below the resistors' third, and mn3's gate
+* coupling to WE brings the fast ratio a few percent above the DC ratio. Any more
+* lets n2 follow g3 above vr2 on a fast WE rise and forward-biases mn3's p-well.
+xcouple1 we g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcouple2 we g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcouple3 we g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcouple4 we g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold1 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold2 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold3 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold4 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold5 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold6 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold7 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold8 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold9 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends stack_sink
