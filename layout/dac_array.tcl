@@ -37,7 +37,7 @@ proc pad {layer x y half} {
 # Vias at one point from a lower metal up to a higher one
 # A flat via keeps its metal 1 within the height of a gate contact's strip.
 proc via {x y from to {shape square}} {
-    set levels {li m1 m2 m3}
+    set levels {li m1 m2 m3 m4}
     set first [lsearch $levels $from]
     set last [lsearch $levels $to]
     if {$first < 0 || $last <= $first} {
@@ -62,6 +62,11 @@ proc via {x y from to {shape square}} {
                 pad m2 $x $y 0.19
                 pad via2 $x $y 0.14
                 pad m3 $x $y 0.25
+            }
+            m3 {
+                pad m3 $x $y 0.25
+                pad via3 $x $y 0.16
+                pad m4 $x $y 0.25
             }
         }
     }
@@ -102,6 +107,27 @@ proc device {name model args} {
     }
     dict set devices $name [dict create cell $made box [list $x0 $y0 $x1 $y1] \
         left $left right $right gate $gate]
+    load $top
+    box values 0 0 0 0
+}
+
+# Draw a MIM capacitor from the kit's generator and record its outline and
+# its top plate
+# The generator puts the bottom plate's via column on the right, outside the
+# cell's FIXED_BBOX, but the lower left corner of both boxes is the same.
+proc capacitor {name args} {
+    global top devices
+    set made [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$args]
+    load $made
+    units microns
+    select top cell
+    lassign [select bbox] x0 y0 x1 y1
+    set plate [find capm $x0 $y0 $x1 $y1]
+    units internal
+    if {$plate eq {}} {
+        error "generated capacitor ($args) has no top plate"
+    }
+    dict set devices $name [dict create cell $made box [list $x0 $y0 $x1 $y1] plate $plate]
     load $top
     box values 0 0 0 0
 }
@@ -210,6 +236,10 @@ if {[catch {
     set weights {1 2 4 8 16}
     set driver_n {0.5 0.5 1 2 4}
     set driver_p {1 1 2 4 8}
+    device invn sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
+    device invp sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    capacitor large w 2 l 9.3
+    capacitor small w 2 l 4.5
     for {set bit 0} {$bit < 5} {incr bit} {
         device steer$bit sky130_fd_pr__nfet_01v8 w [lindex $weights $bit] l 0.15 nf 1 guard 0 topc 0 botc 1
         device driven$bit sky130_fd_pr__nfet_01v8 w [lindex $driver_n $bit] l 0.15 nf 1 guard 0 topc 0 botc 1
@@ -342,7 +372,7 @@ if {[catch {
 
     # Steering and drivers below the array, one column a bit, each under the
     # m3 line that brings its bit down
-    set column_pitch 3.8
+    set column_pitch 10.2
     set lv_x0 [expr {($ring_x0 + $ring_x1) / 2.0 - 2.0 * $column_pitch}]
     set lv_top [expr {$ring_y0 - 2.2}]
     set bit_y [expr {$lv_top - 0.9}]
@@ -361,9 +391,13 @@ if {[catch {
     set lv_bottom [expr {$vdd_rail - 0.9}]
     set input_y [expr {$drivep_top + 0.5}]
     set jog_y [expr {$drivep_top + 1.1}]
-    set lv_left [expr {$lv_x0 - 2.5}]
+    set lv_left [expr {$lv_x0 - 4.5}]
     set lv_right [expr {$lv_x0 + 4 * $column_pitch + 3.5}]
     set vdd_x [expr {$lv_right - 1.5}]
+    set cap_bottom [expr {$vss_rail + 1.5}]
+
+    # Hold capacitors of dn and dp, by bit
+    set capacitors {0 {large large} 1 {large large} 2 {small small} 3 {small none} 4 {none none}}
 
     for {set bit 0} {$bit < 5} {incr bit} {
         set cx [expr {$lv_x0 + $bit * $column_pitch}]
@@ -401,59 +435,98 @@ if {[catch {
         via $x $sum_y m1 m2
 
         # Inverter then buffer, each an nfet over a pfet with their gates facing
+        # The inverter is the kit's smallest, so that dn moves slowly enough for
+        # the buffer to follow without pushing dp past the rails.
         set xi [expr {$cx - 0.55}]
         set xb [expr {$cx + 0.55}]
-        set yn [expr {$driven_top - [edge driven$bit box top 0 0]}]
-        set yp [expr {$drivep_top - [edge drivep$bit box top 0 0]}]
-        foreach {stage xg} [list inv $xi buf $xb] {
-            place driven$bit ${stage}n$bit $xg $yn
-            place drivep$bit ${stage}p$bit $xg $yp
+        set stages [list \
+            inv invn invp $xi [expr {$driven_top - [edge invn box top 0 0]}] \
+                [expr {$drivep_top - [edge invp box top 0 0]}] \
+            buf driven$bit drivep$bit $xb [expr {$driven_top - [edge driven$bit box top 0 0]}] \
+                [expr {$drivep_top - [edge drivep$bit box top 0 0]}]]
+        foreach {stage nfet pfet xg yn yp} $stages {
+            place $nfet ${stage}n$bit $xg $yn
+            place $pfet ${stage}p$bit $xg $yp
+            dict set at $stage [list $nfet $pfet $xg $yn $yp]
 
             # Gates joined across the gap
-            set gx [edge driven$bit gate x $xg $yn]
-            rect m1 [expr {$gx - 0.085}] [edge drivep$bit gate y $xg $yp] \
-                [expr {$gx + 0.085}] [edge driven$bit gate y $xg $yn]
+            set gx [edge $nfet gate x $xg $yn]
+            rect m1 [expr {$gx - 0.085}] [edge $pfet gate y $xg $yp] \
+                [expr {$gx + 0.085}] [edge $nfet gate y $xg $yn]
 
             # Sources to the rails
-            set x [edge driven$bit left x $xg $yn]
-            wire m1 0.23 $x [edge driven$bit left y $xg $yn] $x $vss_rail
-            set x [edge drivep$bit left x $xg $yp]
-            wire m1 0.23 $x [edge drivep$bit left y $xg $yp] $x $vdd_rail
+            set x [edge $nfet left x $xg $yn]
+            wire m1 0.23 $x [edge $nfet left y $xg $yn] $x $vss_rail
+            set x [edge $pfet left x $xg $yp]
+            wire m1 0.23 $x [edge $pfet left y $xg $yp] $x $vdd_rail
         }
+        lassign [dict get $at inv] nfet pfet xg yn yp
+        lassign [dict get $at buf] buffer_n buffer_p xg_buffer yn_buffer yp_buffer
 
         # Input from its port below into the inverter's gate
         set input_x [expr {$cx - 1.55}]
-        wire m1 0.3 $input_x $input_y [edge driven$bit gate x $xi $yn] $input_y
+        wire m1 0.3 $input_x $input_y [edge $nfet gate x $xg $yn] $input_y
         via $input_x $input_y m1 m2
         wire m2 0.3 $input_x $input_y $input_x [expr {$lv_bottom - 1.2}]
         pin d$bit [expr {$bit + 2}] m2 [expr {$input_x - 0.15}] [expr {$lv_bottom - 1.4}] \
             [expr {$input_x + 0.15}] [expr {$lv_bottom - 0.9}]
 
         # Inverter output: both drains, the buffer's gate and the dump gate
-        set x [edge driven$bit right x $xi $yn]
+        set x [edge $nfet right x $xg $yn]
+        set dn_x $x
         set yd [edge steer$bit gate y $xd $ys]
-        via $x [edge driven$bit right y $xi $yn] m1 m2
-        via $x [edge drivep$bit right y $xi $yp] m1 m2
-        wire m2 0.3 $x [edge drivep$bit right y $xi $yp] $x $yd
+        via $x [edge $nfet right y $xg $yn] m1 m2
+        via $x [edge $pfet right y $xg $yp] m1 m2
+        wire m2 0.3 $x [edge $pfet right y $xg $yp] $x $yd
         wire m2 0.3 $x $yd [edge steer$bit gate x $xd $ys] $yd
         via [edge steer$bit gate x $xd $ys] $yd m1 m2 flat
-        wire m2 0.3 $x $jog_y [edge driven$bit gate x $xb $yn] $jog_y
+        wire m2 0.3 $x $jog_y [edge $buffer_n gate x $xg_buffer $yn_buffer] $jog_y
         name_net dn$bit m2 [expr {$x - 0.15}] [expr {$jog_y - 0.15}] [expr {$x + 0.15}] [expr {$jog_y + 0.15}]
-        via [edge driven$bit gate x $xb $yn] $jog_y m1 m2
+        via [edge $buffer_n gate x $xg_buffer $yn_buffer] $jog_y m1 m2
 
         # Buffer output: both drains and the sum gate, beside the buffer
-        set x [edge driven$bit right x $xb $yn]
+        set x [edge $buffer_n right x $xg_buffer $yn_buffer]
         set side [expr {$cx + 1.3}]
         set yd [edge steer$bit gate y $xs $ys]
-        foreach {name y} [list driven$bit $yn drivep$bit $yp] {
-            set yc [edge $name right y $xb $y]
+        foreach {name y} [list $buffer_n $yn_buffer $buffer_p $yp_buffer] {
+            set yc [edge $name right y $xg_buffer $y]
             via $x $yc m1 m2
             wire m2 0.3 $x $yc $side $yc
         }
-        wire m2 0.3 $side [edge drivep$bit right y $xb $yp] $side $yd
+        wire m2 0.3 $side [edge $buffer_p right y $xg_buffer $yp_buffer] $side $yd
         name_net dp$bit m2 [expr {$side - 0.15}] [expr {$jog_y - 0.15}] [expr {$side + 0.15}] [expr {$jog_y + 0.15}]
         wire m2 0.3 $side $yd [edge steer$bit gate x $xs $ys] $yd
         via [edge steer$bit gate x $xs $ys] $yd m1 m2 flat
+
+        # Hold capacitors under the steering pair, dn's on the left and dp's on
+        # the right, each over its own net's line
+        # Every top plate stays 1.34 um from any other net's metal 3 (capm.11).
+        # A bottom plate takes its net through a tab below it, and each top
+        # plate goes down to the vss rail through its own via stack.
+        lassign [dict get $capacitors $bit] dn_size dp_size
+        foreach {net size line_x} [list dn $dn_size $dn_x dp $dp_size $side] {
+            if {$size eq "none"} {
+                continue
+            }
+            set width [expr {[edge $size box right 0 0] - [edge $size box left 0 0]}]
+            if {$net eq "dn"} {
+                set x0 [expr {$cx - 0.05 - $width}]
+            } else {
+                set x0 [expr {$cx + 1.2}]
+            }
+            set xc [expr {$x0 - [edge $size box left 0 0]}]
+            set yc [expr {$cap_bottom - [edge $size box bottom 0 0]}]
+            place $size c$net$bit $xc $yc
+            rect m3 [expr {$line_x - 0.25}] [expr {$cap_bottom - 0.55}] [expr {$line_x + 0.25}] [expr {$cap_bottom + 0.1}]
+            via $line_x [expr {$cap_bottom - 0.25}] m2 m3
+            if {$net eq "dn"} {
+                set strap_x [expr {[edge $size plate left $xc $yc] + 0.5}]
+            } else {
+                set strap_x [expr {[edge $size plate right $xc $yc] - 0.5}]
+            }
+            via $strap_x $vss_rail m1 m4
+            wire m4 0.4 $strap_x $vss_rail $strap_x [edge $size plate y $xc $yc]
+        }
     }
 
     # Rails, taps and the well of the drivers
