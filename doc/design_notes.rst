@@ -5,7 +5,8 @@ Each entry is a failure met while the channel was built: what was seen, its
 cause, and the fix that is now in the design. A figure before a fix shows the
 failure, one after it the state after that fix, on the design of its time.
 Figures are from the schematic unless they say that they come from an
-extracted layout (the DAC array and the sink mirror are drawn, and the channel
+extracted layout (the DAC array, the sink mirror and, from the section on
+stress coverage on, the three output stacks are drawn, and the channel
 benches simulate their extracted netlists). The runs were made on 2026-12-20
 and 2026-12-21, in these ways, and each figure names its testbench or bench
 and its corner:
@@ -16,9 +17,13 @@ and its corner:
   that does not say otherwise, or through ``signoff sim benches/blocks.toml
   NAME_tb --corner ...`` (``make block BENCH=NAME_tb CORNER=...``), which takes
   each corner's own, where the figure says so;
-- a channel bench (stim, stress, compliance, inl, cal, settling, preamp,
-  model), run by ``signoff sim signoff/stimulator.toml BENCH --corner ...
-  --samples 0``;
+- a channel bench (stim, stress, open_lead, compliance, inl, cal, settling,
+  preamp, model), run by ``signoff sim signoff/stimulator.toml BENCH --corner
+  ... --samples 0``;
+- a scratch deck: one stack alone at 13.4 V with ideal rails, the sink off or
+  the short open, and WE stepped through 50 Ohm into 2 pF in 15 ns (vret to vh,
+  vh to 0, 0 to vh and vh to vret), run by ngspice with the kit's corner
+  library; these decks are not kept;
 - a folder run: a copy of such a sign-off run folder, run by ``ngspice -b
   run.sp`` with measurements added (maxima in time windows, crossing times),
   to locate a peak or try a size; these copies are not kept.

@@ -4,10 +4,12 @@ Design review
 The plan was reviewed twice before and during the first cut, each time by
 readers who had only the specification and the plan, and the first cut's
 netlists and waveforms were reviewed once more before the corners were closed.
+The signed-off channel was reviewed again before its output stacks were drawn.
 The table keeps every finding with its failing case, its severity, the fix as
 it is now built, and the bench or run that covers it. R1 to R9 come from the
-first review, S1 to S5 from the second, and C1 to C7 from the review of the
-first cut. Severity is as the review gave it (blocker, major, minor). The
+first review, S1 to S5 from the second, C1 to C7 from the review of the
+first cut, and D1 to D6 from the review of the signed-off channel. Severity is
+as the review gave it (blocker, major, minor, or serious). The
 figures in a failing case of R1 to S5 are the review's, worked out from the
 plan and not simulated, and those of C1 to C7 were simulated on the first
 cut's schematic. The other figures are from the schematic unless they say
@@ -233,3 +235,59 @@ with the former block runner in the first cut of the block).
        pulse before each cathodic phase gives 498.28 uA where the old
        measurement gave 1,743,079 uA.
      - test_measure_stim (stim_opening_pulse)
+   * - D1
+     - The short's compensation capacitor from WE to gsb carried vr2 - WE,
+       5.7 V at the end of every full-scale cathodic phase and 9.05 V in the
+       stress bench at fast, and the stress probes saw no capacitor.
+     - serious
+     - Two equal capacitors in series from WE to gsb, whose midpoint a
+       divider of the same ratio holds at (WE + gsb) / 2, so neither carries
+       more than 4.47 V at 13.4 V. The probes judge every kit device: MIM
+       plates and resistor ends into peak_v, both well junctions reported, and
+       an unknown kit device stops the script. @@D1@@
+     - rows peak_stress, peak_stress_cold, open_lead_stress, rail_tolerance;
+       test_stress_probes
+   * - D2
+     - The stress and stim benches took peaks at a 0.4 us maximum step with
+       the trapezoidal rule, which rang on the 1.8 V DAC buffers (2.06 V at
+       fast), and no row judged the 1.8 V devices.
+     - minor
+     - The stress and open-lead benches integrate with gear. A new row judges
+       the 1.8 V devices' peak above the corner's vdd, at most 50 mV.
+       @@D2@@
+     - rows thin_overshoot, thin_overshoot_cold; @@D2COVER@@
+   * - D3
+     - With the sink off and WE at 13.4 V and 0 C, the sink's g3 sat a
+       junction above vr2 and mn3's p-well 0.30 to 0.34 V forward (ss, tt,
+       ff).
+     - minor
+     - The sink's divider is a third, so g3 meets vr2 as WE meets vh and the
+       follower mn3 holds n2 below its deep n-well. @@D3@@
+     - rows well_forward, well_forward_cold, open_lead_wells,
+       open_lead_wells_cold; stack_sink rows fall_ratio and rise_ratio
+   * - D4
+     - The datasheet let each rail sit 0.3 V off, and at fast, 13.4 V and 0 C
+       that gave 5.53 V on the comparator's xstlp (vr1 and vr2 high) and
+       5.91 V on the short's xhpp (vr1 low, vr2 high).
+     - serious
+     - The datasheet requires 0.1 V. The short's hold-plate pull-down is
+       8 times wider, so the plate stays near vr1 on a fast WE fall. The
+       open-lead bench runs with vr1 0.1 V low and vr2 and vret 0.1 V high, at
+       0 C on every corner. @@D4@@
+     - row rail_tolerance
+   * - D5
+     - With the tissue open an anodic phase drove WE towards vh, mn3's p-well
+       went 0.22 to 0.29 V forward and ngspice stopped at that junction.
+     - serious
+     - Mended with D3, and by the fast-edge coupling of the sink's and the
+       short's dividers, which keeps each WE-end device's source close
+       behind WE. A new bench runs a lone anodic and a lone cathodic phase
+       into 1 GOhm after calibration. @@D5@@
+     - rows open_lead_stress, open_lead_wells and their 0 C twins
+   * - D6
+     - Magic printed 26 CIF errors (layer HVI) when it wrote the sink
+       mirror's GDS.
+     - minor
+     - The script flattens the cell before writing, as the DAC array's does,
+       and fails on any Magic feedback.
+     - make layout (run by CI before the sign-off), sink_mirror LVS and DRC

@@ -147,7 +147,6 @@ proc edge {name part side x y} {
     error "no side $side"
 }
 
-# Place a device with its origin at (x, y)
 # Bottom of a row of the five bit devices hung from one top edge
 proc row_bottom {prefix top} {
     set bottom $top
@@ -158,6 +157,7 @@ proc row_bottom {prefix top} {
     return $bottom
 }
 
+# Place a device with its origin at (x, y)
 proc place {name instance x y} {
     global devices
     lassign [dict get $devices $name box] x0 y0 x1 y1

@@ -11,14 +11,42 @@ if {[llength $configurations] == 0} {
     exit 1
 }
 
-# Run each configuration whole and keep the worst verdict
+# Start the channel's configuration, the longest by far, on every core
+# The drawn blocks' configurations then run one by one beside it on two more
+# jobs, so that the short ones do not wait for the channel's last runs.
+set cores [exec getconf _NPROCESSORS_ONLN]
+set main signoff/stimulator.toml
+if {[lsearch -exact $configurations $main] < 0} {
+    puts stderr "signoff_all: no $main"
+    exit 1
+}
+file mkdir build/signoff_all
+set main_log build/signoff_all/stimulator.log
+puts "signoff_all: signoff run $main -j $cores, log in $main_log"
+set main_run [open "|signoff run $main -j $cores >& $main_log" r]
+
+# Run the others and keep the worst verdict
 set failed 0
 foreach configuration $configurations {
-    puts "signoff_all: signoff run $configuration"
-    if {[catch {exec signoff run $configuration >@stdout 2>@stderr} message]} {
+    if {$configuration eq $main} {
+        continue
+    }
+    puts "signoff_all: signoff run $configuration -j 2"
+    if {[catch {exec signoff run $configuration -j 2 >@stdout 2>@stderr} message]} {
         puts stderr "signoff_all: $configuration failed: $message"
         set failed 1
     }
+}
+
+# Wait for the channel, then show its report
+puts "signoff_all: waiting for $main"
+set main_failed [catch {close $main_run} message]
+set in [open $main_log]
+puts [read $in]
+close $in
+if {$main_failed} {
+    puts stderr "signoff_all: $main failed: $message"
+    set failed 1
 }
 
 # Show what stays open

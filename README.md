@@ -53,10 +53,13 @@ You need the tools listed under Tools. From the project's root:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the stim bench (power-up, calibration, a full-scale cycle and a code-4 cycle) at the typical corner through `signoff sim`, about 1.5 minutes |
+| `make sim` | the main job: the stim bench (power-up, calibration, a full-scale cycle and a code-4 cycle) at the typical corner through `signoff sim`, about 3 minutes |
 | `make check` | the tests: the project's own tests, then `signoff run` whole on every configuration in signoff/, then the open items |
 
-`make sim BENCH=stress CORNER=fast` runs another bench at another corner.
+`make sim BENCH=stress CORNER=fast` runs another bench at another corner,
+once for each condition that the bench's rows name: the stress bench at fast
+runs at 13.4 V and again at 13.4 V and 0 C, and the open-lead bench also with
+the rails off by their tolerance.
 `make block BENCH=NAME_tb CORNER=typ` runs the block testbench
 benches/blocks/NAME_tb.spice outside the sign-off. `make help` lists every
 target. The PDK is taken from PDK_ROOT, /opt/pdk unless you set it (for
@@ -65,14 +68,18 @@ example `export PDK_ROOT=/path/to/pdk`).
 The sign-off is made by `signoff`, a tool that this project needs and does not
 contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed, with its reason, in
-signoff/pending, which `make check` prints.
+signoff/pending, which `make check` prints. The drawn blocks (dac_array,
+sink_mirror, stack_source, stack_sink and stack_short) are simulated from
+their extracted layouts in every channel bench, and a run's last line names
+the blocks that it took from their schematics. Its row lines say "met on the
+schematic" whenever any block is a schematic.
 
 ## Views
 
 | View | Folder | Contents |
 |---|---|---|
 | schematic | spice/ | one hand-written subcircuit for each block, and the channel top |
-| layout | layout/ | the Magic scripts that draw the DAC array and the sink mirror |
+| layout | layout/ | the Magic scripts that draw the DAC array, the sink mirror and the three output stacks |
 | RTL | rtl/ | the calibration sequencer, the phase sequencer and the co-simulation wrapper |
 | model | model/ | the real-number SystemVerilog model, around the RTL |
 | benches | benches/ | the channel benches, the model and logic benches, the block testbenches in benches/blocks/ and the drawn blocks' benches |

@@ -23,8 +23,8 @@ A 5-bit current-steering DAC sets a reference of 4 uA a step. The reference is
 carried up to the PMOS mirror on vh, whose 4x output feeds the source stack,
 and a 1x copy comes back down to the NMOS mirror, whose 4x output with a 6-bit
 trim feeds the sink stack. The level shifters move the logic's 1.8 V controls
-to the tier of each switch. The DAC array and the sink mirror are drawn in
-Magic, and every other block is a schematic.
+to the tier of each switch. The DAC array, the sink mirror and the three
+output stacks are drawn in Magic, and every other block is a schematic.
 
 ## Pins
 
@@ -55,19 +55,23 @@ iref from a source of 100 MOhm and 5 pF.
 ## Supplies and limits
 
 The stack rails must track the supply at all times, power-up and power-down
-included: vr1 within 0.3 V of vh / 3, vr2 within 0.3 V of 2 vh / 3, and vret
-within 0.3 V of vh / 2. Each stack device stays within 5.5 V only because its
+included: vr1 within 0.1 V of vh / 3, vr2 within 0.1 V of 2 vh / 3, and vret
+within 0.1 V of vh / 2. Each stack device stays within 5.5 V only because its
 tier is a third of vh, and nothing on the chip can hold off a stiff rail that
-is sequenced wrongly. The testbenches derive all three rails from the vh
-source through 10 Ohm and 100 nF each, and ramp the supply up and down over
-100 us (stress bench) or up over 5 us (stim bench). No other sequence has been
+is sequenced wrongly. The tolerance is what the open-lead bench shows the
+design to hold at every corner and 0 C (row rail_tolerance), with vr1 0.1 V
+low and vr2 and vret 0.1 V high, which widens the middle tier, where the
+largest peaks sit. A 0.3 V error put 5.9 V on a device of the short. The
+testbenches derive all three rails from the vh source through 10 Ohm and
+100 nF each, and ramp the supply up and down over 100 us (stress bench), or up
+over 40 us (open-lead bench) or 5 us (stim bench). No other sequence has been
 simulated.
 
 | Quantity | Minimum | Maximum | Note |
 |---|---|---|---|
 | vh | 12.2 V | 13.4 V | the stress rows are simulated at 13.4 V |
 | vdd | 1.62 V | 1.98 V | |
-| rail error against its fraction of vh | -0.3 V | 0.3 V | vr1, vr2 and vret, at all times |
+| rail error against its fraction of vh | -0.1 V | 0.1 V | vr1, vr2 and vret, at all times |
 | we | vss | vh | |
 | voltage between two terminals of a 5 V device | | 5.5 V | held by the design, see Stress |
 | temperature | 0 C | 85 C | |
@@ -155,14 +159,21 @@ and a phase in progress ends.
 Enable low. The bias copies are cut and neither stack is driven. The short is
 driven by the sequencer alone and is not gated by enable.
 
+An open lead. With the tissue open (1 GOhm in the open-lead bench), a phase
+drives WE to a rail within tens of nanoseconds and holds it there: to vh in an
+anodic phase, to vss in a cathodic one. The stacks keep every device within
+5.5 V and every p-well reverse-biased while WE sits at either rail and on the
+edges to it, and the short returns WE to vret 40 clocks after the lone phase.
+The rows open_lead_stress and open_lead_wells judge it.
+
 The logic bench (`make logic`, and the row logic_bench) runs these cases on
 the RTL around the real-number model in Icarus: the short's delay after the
 second phase and its opening before the drive, the short open in every gap, a
 lone phase, both pins high, enable low before, during and after a search,
 cal_rst_n pulled low mid-phase and mid-search, and the search itself at 80
 source-to-sink errors across the trim range. The transistor benches run only
-the normal sequence, a second calibration and an open electrode (stress
-bench).
+the normal sequence, a second calibration, an open electrode (stress bench)
+and lone phases into an open lead (open-lead bench).
 
 ## Real-number model
 
@@ -217,10 +228,10 @@ the mismatch samples (20 fixed seeds at typ). The corners are typ (tt, 12.8 V,
 13.4 V, 85 C, low resistors and capacitors), with vdd at 1.8, 1.62 and
 1.98 V. A row whose name carries a condition in parentheses is simulated at
 that condition at each corner. The channel's rows simulate the schematic of
-every block, with the logic co-simulated, except the DAC array and the sink
-mirror, which are simulated from their extracted layouts (capacitance only).
-The dac_array and sink_mirror rows simulate those blocks alone, from their
-extracted layouts. A stretch row is printed and gates nothing, and a row
+every block, with the logic co-simulated, except the DAC array, the sink
+mirror and the three output stacks, which are simulated from their extracted
+layouts (capacitance only), with their well junctions beside them. The rows
+of the drawn blocks simulate each block alone, from its extracted layout. A stretch row is printed and gates nothing, and a row
 marked open is listed with its reason in the project's open items.
 
 <!-- begin generated: results -->
@@ -301,15 +312,18 @@ the drawn blocks extracted.
 
 ![DAC array layout](plots/dac_array_layout.png)
 ![Sink mirror layout](plots/sink_mirror_layout.png)
+![Source stack layout](plots/stack_source_layout.png)
+![Sink stack layout](plots/stack_sink_layout.png)
+![Short stack layout](plots/stack_short_layout.png)
 
-The DAC array and the sink mirror as their Magic scripts draw them, pictured
-by `make plots` at commit 0530c91 on 2026-12-21.
+The drawn blocks as their Magic scripts draw them, pictured by `make
+layout-plots` from the same scripts as the CI run named under Results.
 
 ## Area
 
-Only the DAC array and the sink mirror are drawn, so the channel has no
-layout area yet. The first table gives each drawn block's area as its sign-off
-measures it. The second gives, for every other block, the sums of its devices'
+The DAC array, the sink mirror and the three output stacks are drawn, and the
+other blocks are not, so the channel has no layout area yet. The first table
+gives each drawn block's area as its sign-off measures it. The second gives, for every other block, the sums of its devices'
 dimensions in the schematic (W x L of every transistor, MIM capacitor and poly
 resistor). These sums leave out wiring, wells, guard rings, dummies and
 spacing. The drawn sink mirror takes 3 times its schematic's gate area, and
@@ -341,14 +355,32 @@ Generated by `make datasheet` (scripts/results_table.tcl) from the CI run of com
 
 ## Stress
 
-The stress bench runs the whole channel at 13.4 V through a power-up over 100
-us, calibrations with 50 uA driven into WE and then drawn from it, a normal
-calibration, a full-scale cycle, cycles with the electrode open, and a
-power-down. It prints peak_v, the largest voltage between any two terminals of
-a 5 V device over the run, which the rows peak_stress and peak_stress_cold
-judge. Beside it, and judged by no row, it prints peak_thin_v, the same for
-the 1.8 V devices, and well_reverse_min, the least reverse bias of any p-well
-to deep n-well junction, where a negative value is forward bias.
+No two terminals of any device may see more than 5.5 V, and the design holds
+this by its tiers and its stack gates, not by any limit in the PDK's models,
+so two benches probe every kit device of the channel over a run at 13.4 V. The
+stress bench runs a power-up over 100 us, calibrations with 50 uA driven into
+WE and then drawn from it, a normal calibration, a full-scale cycle, cycles
+with the electrode open, and a power-down. The open-lead bench runs a power-up
+over 40 us, a calibration, and then a lone anodic and a lone cathodic phase of
+50 us into an open lead (1 GOhm), each followed by the short. It also runs
+with the rails off by their tolerance (row rail_tolerance). Both integrate
+with gear, so that ringing of the trapezoidal rule does not set a peak.
+
+Each run prints the number of devices probed in each class and these
+figures:
+
+| Figure | What it is | Row |
+|---|---|---|
+| peak_v | largest voltage between two terminals of a 5 V transistor, between the plates of a MIM capacitor, or between the ends of a resistor | peak_stress, peak_stress_cold, open_lead_stress, open_lead_stress_cold, rail_tolerance: at most 5.5 V |
+| peak_thin_v | the same for the 1.8 V transistors | |
+| thin_over_mv | how far peak_thin_v rises above the corner's vdd, or 0 | thin_overshoot, thin_overshoot_cold: at most 50 mV |
+| well_forward_v | largest forward bias of an isolated p-well to its deep n-well, or 0 | well_forward, well_forward_cold, open_lead_wells, open_lead_wells_cold: at most 0.1 V |
+| pwell_reverse_max | largest reverse bias of those junctions | none, within the PDK's 11 V |
+| nwell_forward_v, nwell_reverse_max | largest forward and reverse bias of an n-well or deep n-well to the substrate | none |
+
+Each figure is followed by the device and terminals that set it. The table
+below gives the main figures of every such run in the CI run named under
+Results.
 
 <!-- begin generated: stress -->
 Generated by `make datasheet` (scripts/results_table.tcl) from the CI run of commit 2a5d6e4, 2026-12-21.
@@ -361,7 +393,3 @@ Generated by `make datasheet` (scripts/results_table.tcl) from the CI run of com
 | typ temp=0 vdd=13.4 | 5.3271 | `xchannel.xcore.xsht.xhpp d-s` | 1.8809 | `xchannel.xcore.xdac.xbufp0 d-g` | -0.087263 | `xchannel.xcore.xls_source.xpw2b` |
 | fast temp=0 vdd=13.4 | 5.3433 | `xchannel.xcore.xsht.xhpp d-s` | 2.0723 | `xchannel.xcore.xdac.xbufp0 d-g` | -0.10876 | `xchannel.xcore.xsnk.xwellmn3` |
 <!-- end generated: stress -->
-
-The 1.8 V bit buffers of the DAC see up to 2.07 V at the fast process, above
-the 1.98 V of vdd at that corner, and a p-well junction comes 0.21 V into
-forward bias at fast and 85 C. Neither is a row of the specification.
