@@ -23,8 +23,8 @@ aclock 0 clk bench_clock
 venable enable_s 0 pwl(0 0 42u 0 42.005u {vlogic})
 vreset reset_s 0 pwl(0 0 43u 0 43.005u {vlogic})
 vcode code_s 0 pwl(0 0 38u 0 38.005u {vlogic})
-vanodic anodic_s 0 pwl(0 0 84u 0 84.005u {vlogic} 134u {vlogic} 134.005u 0)
-vcathodic cathodic_s 0 pwl(0 0 194u 0 194.005u {vlogic} 244u {vlogic} 244.005u 0)
+vanodic anodic_s 0 pwl(0 0 84u 0 84.005u {vlogic} 114u {vlogic} 114.005u 0)
+vcathodic cathodic_s 0 pwl(0 0 170u 0 170.005u {vlogic} 200u {vlogic} 200.005u 0)
 renable enable_s enable 1k
 rreset reset_s cal_rst_n 1k
 ranodic anodic_s anodic 1k
@@ -43,7 +43,7 @@ velectrode electrode_on 0 pwl(0 0 78u 0 78.1u 1)
 
 .control
 set num_threads=1
-tran 0.1u 300u 0 0.1u
+tran 0.1u 250u 0 0.1u
 .endc
 
 .include $ROOT/build/stress/probes.spice

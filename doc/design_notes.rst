@@ -502,6 +502,205 @@ Stress bench with gmin at 1e-15
    the sink pulls WE from vret to 0 V within 10 ns, and the hold plate of the
    short dips below vr1 before xhpn pulls it back.
 
+Stress coverage, open lead and the drawn stacks
+-----------------------------------------------
+
+These entries come from the review of the signed-off channel (D1 to D6 in
+doc/design_review.rst) and from drawing the three output stacks.
+
+A MIM capacitor across two tiers
+   Seen: the short's compensation capacitor sat between WE and gsb, so with
+   the short open it carried vr2 - WE: 9.06 V in the open-lead bench (typ,
+   13.4 V), where nothing had probed it. Cause: the stress probes knew only
+   transistors and p-well junctions. Fix: the compensation is a pair of equal
+   capacitors in series, WE to cm to gsb, whose midpoint cm a divider of the
+   same ratio (two 33 MOhm poly resistors) holds at (WE + gsb) / 2, so either
+   capacitor carries at most half of WE - gsb, 4.47 V at 13.4 V, at DC and on
+   any edge. The divider feeds about 0.1 uA from gsb into WE while the
+   calibration node sits near vcm, and the model carries it (comp_mohm).
+
+Stress probes that skipped passive devices
+   Seen: the probe script judged transistors and reported p-wells, and skipped
+   every other kit device. Fix: it classes every kit device of the netlist, 5 V
+   and 1.8 V transistors, MIM capacitors (plate to plate) and poly and metal
+   resistors (end to end) into peak_v, and p-well and n-well junctions
+   (forward and reverse, both reported), and stops on a kit device it has no
+   rule for. The channel's netlist gives 693 5 V and 30 1.8 V transistors, 62 MIM
+   capacitors, 9 resistors, 16 p-well and 34 n-well junctions, which the
+   stress and open-lead benches print. test_stress_probes covers each class,
+   each in both orders where the script picks a worst, and an unknown kit
+   device.
+
+Peaks read at the trapezoidal rule's ringing
+   Seen: the stress bench at fast, 13.4 V and 0 C (design of the signed-off
+   channel, folder run) gave peak_v 5.3433 V and peak_thin_v 2.072 V with the
+   trapezoidal rule and a 0.4 us maximum step, and 5.3404 V and 1.991 V with
+   gear at the same step, in 9.6 minutes of CPU instead of 8. Fix: the stress
+   and open-lead benches integrate with gear. @@CONVERGENCE@@
+
+mn3's p-well forward with WE at vh
+   Seen: the sink's WE-end divider put g3 at vret + 0.4 (WE - vret), above vr2
+   when WE passes 12.3 V, so with the sink off and WE at 13.4 V the high clamp
+   held g3 a junction above vr2 and the follower mn3 lifted n2, and with it
+   mn3's p-well, 0.31 V (tt), 0.29 V (ss) and 0.33 V (ff) forward to its deep
+   n-well at 0 C (scratch deck, WE held at 13.4 V). With the tissue open the
+   open-lead bench (typ) gave 0.20 V, and the review saw ngspice stop there.
+   Fix: the sink's divider is a third, g3 = vret + (WE - vret) / 3, which meets
+   vr2 as WE meets vh, so the follower holds n2 just below vr2. The same deck
+   then gives the p-well 0.04 to 0.12 V reverse at ss, tt and ff, 0 and 85 C,
+   and mn3 4.5 V from drain to source.
+
+mn3 and ms3 5.4 to 5.6 V from drain to source on a fast WE rise
+   Seen: an anodic phase into an open lead lifts WE from vret to vh within
+   about 30 ns. The short's ms3 took 5.64 V from WE to its source n2 (stress
+   bench, slow, 13.4 V, at 601.95 us), and the sink's mn3 5.36 V (open-lead
+   bench, typ). Cause: n2 follows g3 through the device as a source follower,
+   which needs a threshold of gate drive to slew the p-well's junction
+   capacitance, so n2 lags g3 by about 0.9 V during the edge while WE is
+   already at vh. Fix: the divider capacitors couple a fast edge somewhat above
+   the resistors' third, so that g3 leads. The short's pair is 14 and 21 units
+   (it was 12 and 23), and the scratch deck at ss and 0 C gives ms3 5.38,
+   5.22, 5.06 and 4.90 V for 12, 13, 14 and 15 coupling units. The short's
+   p-well follows the lower of WE and n2, so the lead costs it nothing.
+   Attempt on the sink: the same coupling (2 and 4 units, 110 to 114 % of the
+   DC ratio once extracted) lifted n2 above vr2 on the same edges, and mn3's
+   p-well went 0.12 V forward (stress bench, typ), 0.137 V (fast, 0 C), 0.133 V
+   (open-lead bench, fast), and ngspice stopped at that junction (stress bench,
+   fast, 85 C, 561.9 us). A capacitor from WE to n2 was tried in the scratch
+   deck: 6 x 6 um left mn3 at 5.25 V (ss, 0 C) with the well 0.015 V reverse
+   (ff, 85 C), and 6.5 x 6.5 um put the well 0.09 V forward, too narrow a
+   window to build. Fix: the sink's pair is 4 and 9 units of 10 x 10 um, so
+   its fast ratio sits a few percent above the DC third (101.9 to 108.8 % of
+   it, stack_sink configuration, extracted). Scratch decks with 400 um2
+   against 880 to 900 um2 gave mn3 5.31 to 5.36 V at ss and 0 C and the well
+   0.04 V reverse at ff and 85 C.
+   In the channel no run of the stress or open-lead bench then finds the
+   sink's p-well forward, and the largest stress at slow, 5.33 V, sits on the
+   source stack's WE-end gate clamp (stress and open-lead benches, 13.4 V,
+   extracted stacks).
+
+Comparator bias sink kicked above vr1 at enable
+   Seen: the drain of the comparator's bias sink (ibcmp) rose from 1.9 V to
+   5.41 V in 0.3 ns at the enable edge, 0.95 V above vr1, and put 5.41 V across
+   the bias block's xsinkcmp (open-lead bench, typ, 42.41 us). Cause: with cal
+   low nothing held that node, since the comparator's switch to it and the
+   sink were both off, and the sink's gate edge kicked it. Fix: an off switch
+   (0.42/0.5 on calb) holds it at vss with cal low, as the comparator's other
+   off switches hold theirs.
+
+Rail tolerance of 0.3 V
+   Seen: with vr1 0.3 V low and vr2 0.3 V high the short's hold-plate switch
+   took 5.91 V (review of the signed-off channel, fast, 0 C). Cause: the
+   middle tier widens by both errors, and the hold plate dips below vr1 when a
+   fast WE fall pulls g3 down through the hold capacitor. Fix: the hold
+   plate's pull-down xhpn is 16 um wide (it was 2 um), and the datasheet
+   requires 0.1 V on each rail, which the open-lead bench runs as row
+   rail_tolerance (vr1 0.1 V low, vr2 and vret 0.1 V high, every corner at
+   0 C).
+   The open-lead bench so gives 5.413, 5.408 and 5.426 V at typ, slow and
+   fast, each at 0 C, on the source stack's low gate clamp (extracted stacks).
+
+n-well junctions forward-biased, reported without a row
+   The probes now report the n-well and deep n-well junctions to the
+   substrate. Two go forward. The comparator's tail well goes 0.16 to 0.21 V
+   below vss at the calibration start, when cal turns the tail source on while
+   the sink pulls x and the sensed input down within nanoseconds (open-lead
+   bench, every corner). The source mirror's gate well goes 0.67 V below vss at
+   the end of the power-down ramp (stress bench, slow, 960 us). Neither is
+   judged by a row, and both are left as they are: the first carries
+   picoamperes, and the second happens with every supply below 0.1 V.
+
+Sink mirror GDS with 26 CIF errors
+   Seen: "CIF error in cell sink_mirror, layer HVI: parent and child disagree
+   on CIF" 26 times when the layout was written. Cause: Magic derives the
+   thick-oxide layer cell by cell, and siblings closer than its spacing rule
+   keep separate shapes. Fix: the script flattens the cell before writing, as
+   the DAC array's does, and fails on any Magic feedback. `make layout` now
+   prints no error, and DRC and LVS still pass (sink_mirror configuration).
+
+Poly resistors lost their implant in the GDS
+   Seen: the first drawn stacks' xhigh_po resistors came back from LVS as
+   res_generic_po. Cause: after a full-rule `drc check` in the same Magic
+   session, `gds write` leaves out the resistor implant layer (79/20). Fix:
+   the stack scripts write the GDS first and then check the same flat cell,
+   deleting the GDS on any error.
+
+Divider capacitors that LVS could not match
+   Seen: a 17 x 17 um coupling capacitor drawn as 12 units of 4.9 um, and
+   20 x 20 um as 5 units of 9 um, failed LVS. Cause: LVS merges parallel
+   capacitors only when their w and l are equal, and compares the summed area
+   within 1 %. Fix: every divider capacitor pair is written in the schematic
+   as the unit instances that are drawn.
+
+Substrate label on an isolated piece
+   Seen: the first source stack passed LVS while its extracted netlist reported
+   an untied substrate. Cause: the kit's guard ring has no metal 1, and the vss
+   label sat on a piece of metal that did not reach it. Fix: a contact under
+   the label. No extracted netlist of the five drawn blocks reports an untied
+   substrate now.
+
+1.8 V DAC drivers 90 to 125 mV outside the supply
+   Seen: with gear the stress bench gave thin_over_mv 91 mV at slow and 70 mV
+   at tt and 0 C, on the DAC's xbufp0 and xbufp1 (extracted DAC). A DAC-alone
+   bench that toggles every bit with 1 ns edges (switching bench, new) gave
+   124.6 mV at slow (xbufn0), 67.4 mV at typ and 44.2 mV at fast. Cause: the
+   logic's 1 ns edges ran through each bit's inverter into the buffer, whose
+   gate-drain capacitance kicked dp past a rail before the buffer answered,
+   and the small bits' dp and dn carried a few femtofarads. Attempt: 20 fF on
+   dp alone left 51 mV at slow. Fix: every first inverter is the smallest
+   device (0.42/0.15), so dn moves slowly, and MIM hold capacitors to vss sit
+   on dn and dp of bits 0 and 1 (40 fF each) and 2 (20 fF) and on dn3 (20 fF),
+   in bit columns widened from 3.8 to 10.2 um within the array's outline. The
+   switching bench now gives 19.2, 15.6 and 14.6 mV at slow, typ and fast
+   (gear, 10 ps maximum step, which a cut to 2.5 ps moves by 0.1 mV), and the
+   row thin_overshoot of the DAC's configuration judges it. The nominal INL
+   did not move. unit_inl over the 20 samples moved from 0.016 to 0.088 LSB to
+   0.036 to 0.142 LSB, because the extraction's new device order hands each
+   unit other mismatch draws; over 100 samples the mean went from 0.061 to
+   0.067 LSB and sigma from 0.025 to 0.027 LSB.
+
+Channel runs twice as long with the stacks extracted
+   Seen: an open-lead run at typ took 480 s of CPU with the three stacks
+   extracted and 230 s with their schematics, and 237 s with only the short
+   extracted (folder run). Cause: the source's and the sink's divider resistors
+   were drawn as 67 and 92 short units joined by metal, and every joint became a
+   node with a few tenths of a femtofarad and hundreds of kOhm on each side,
+   whose time constant of about 0.1 ns held the time step down on every edge.
+   Fix: every divider resistor is drawn as a few equal snakes, as the short's
+   were from the start. The extracted source stack now has 5 resistors and 3
+   resistor nodes (it had 67 and 65), the sink 5 and 1 (92 and 88).
+   @@SPEED@@
+
+Short's p-well forward after a fast WE rise, open
+   Seen: the short's ms3 p-well pw3 goes 0.12 V forward to its deep n-well at
+   typ and 0.175 V at fast and 85 C (stress bench, 819.9 us), and 0.133 V
+   with the lead open at fast (open-lead bench), against the 0.1 V of rows
+   well_forward and open_lead_wells. Cause: an anodic phase lifts the open WE
+   from 2.4 V to vh within nanoseconds, the short's g3, coupled about 15 %
+   above its DC third, jumps to 9.43 V, and n2, which pw3 follows while WE is
+   high, climbs to 9.05 V, 0.12 V over vr2, and stays there while g3 relaxes
+   with the divider's 17 us. The coupling cannot be lowered much, because it
+   is what keeps ms3 within 5.5 V on the same edge at slow, and n2 follows g3
+   fastest where the well goes forward (85 C) and slowest where ms3 is most
+   stressed (0 C). Attempts, each recorded above or run in the scratch deck
+   with a rise from 2.4 V to vh added:
+   (1) 12 and 23 units: the well stays reverse, but ms3 takes 5.64 V at slow
+   (stress bench); 13 and 22 units give 5.22 V against 5.06 V for 14 and 21
+   in the deck, where the channel adds about 0.27 V.
+   (2) A hard clamp on g3 at 0.17 V under vr2 (a PMOS biased from a replica
+   diode on vr2), reached through 200 kOhm so that the edge keeps its boost:
+   g3 is back under vr2 within 3 us, but at ff and 85 C n2 follows it within
+   300 ns, and the well still goes 0.18 V forward.
+   (3) ms3's deep n-well tied to g3 instead of vr2: the junction now couples
+   n2 to g3 and ms3 gains 0.2 V of margin, but n2 stays up when g3 relaxes,
+   and the well goes 0.03, 0.13 and 0.18 V forward at ss and 0 C, tt and ff
+   and 85 C with 14 and 21 units (0.11 V at ff with 12 and 23).
+   Not fixed: 14 and 21 units are kept for the stress margin of a
+   specification row, and the two rows stand open with these figures. At
+   0.18 V the junction carries picoamperes. A fix would hold n2, not g3, at
+   vr2 with a clamp that no terminal of reaches more than 5.5 V from n2 over
+   its 0 to 9 V range, which needs a bias that follows WE.
+
 Bias, mirrors and level shifters
 --------------------------------
 

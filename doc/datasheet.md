@@ -362,7 +362,7 @@ stress bench runs a power-up over 100 us, calibrations with 50 uA driven into
 WE and then drawn from it, a normal calibration, a full-scale cycle, cycles
 with the electrode open, and a power-down. The open-lead bench runs a power-up
 over 40 us, a calibration, and then a lone anodic and a lone cathodic phase of
-50 us into an open lead (1 GOhm), each followed by the short. It also runs
+30 us into an open lead (1 GOhm), each followed by the short. It also runs
 with the rails off by their tolerance (row rail_tolerance). Both integrate
 with gear, so that ringing of the trapezoidal rule does not set a peak.
 
