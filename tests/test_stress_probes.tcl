@@ -10,20 +10,13 @@ file copy -force [file join $cases stress_tiny.spice] [file join $cases stress_t
     [file join $cases stress_passives_tb.spice] $work
 set generator [file join $root scripts stress_probes.tcl]
 
-# Generate the probes and simulate a bench with given gate levels, either with
-# the circuit in subcircuit tiny or with its parts at the bench's top level
-proc run_tiny {low high {bench stress_tiny_tb.spice}} {
-    global work generator
-    if {$bench eq "stress_tiny_tb.spice"} {
-        exec tclsh $generator [file join $work probes.spice] tiny xtiny [file join $work stress_tiny.spice]
-    } else {
-        exec tclsh $generator [file join $work probes.spice] - "" [file join $work $bench] \
-            [file join $work stress_tiny.spice]
-    }
+# Simulate a bench with its .param line replaced; return status, figures and output
+proc simulate {bench parameters} {
+    global work
     set in [open [file join $work $bench]]
     set deck [read $in]
     close $in
-    set deck [regsub {\.param low=\S+ high=\S+} $deck ".param low=$low high=$high"]
+    set deck [regsub {\.param [^\n]*} $deck ".param $parameters"]
     set out [open [file join $work run.spice] w]
     puts $out $deck
     close $out
@@ -35,6 +28,19 @@ proc run_tiny {low high {bench stress_tiny_tb.spice}} {
         }
     }
     return [list $status $figures $output]
+}
+
+# Generate the probes and simulate with given gate levels, either with the
+# circuit in subcircuit tiny or with its parts at the bench's top level
+proc run_tiny {low high {bench stress_tiny_tb.spice}} {
+    global work generator
+    if {$bench eq "stress_tiny_tb.spice"} {
+        exec tclsh $generator [file join $work probes.spice] tiny xtiny [file join $work stress_tiny.spice]
+    } else {
+        exec tclsh $generator [file join $work probes.spice] - "" [file join $work $bench] \
+            [file join $work stress_tiny.spice]
+    }
+    return [simulate $bench "low=$low high=$high"]
 }
 
 # n1 pulses to 5.2 V; the worse 5 V device is the one whose gate is lower
@@ -65,21 +71,7 @@ proc run_passives {mid low well} {
     global work generator
     exec tclsh $generator -logic vlogic [file join $work probes.spice] passives xp \
         [file join $work stress_passives.spice]
-    set in [open [file join $work stress_passives_tb.spice]]
-    set deck [read $in]
-    close $in
-    set deck [regsub {\.param mid=\S+ low=\S+ well=\S+} $deck ".param mid=$mid low=$low well=$well"]
-    set out [open [file join $work run.spice] w]
-    puts $out $deck
-    close $out
-    set status [catch {exec sh -c "cd $work && ngspice -b run.spice" 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return [list $status $figures $output]
+    return [simulate stress_passives_tb.spice "mid=$mid low=$low well=$well vlogic=1.8"]
 }
 
 lassign [run_passives 1.0 2.0 -0.2] status figures output
