@@ -69,7 +69,7 @@ $(PROBED): build/blocks/%.probes.spice: benches/blocks/%.spice scripts/stress_pr
 # Drawn blocks, each written by its Magic script to build/layout/CELL.gds
 layout: pdk $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
 	@mkdir -p $(dir $@)
 	@echo "layout: $< to $@, log in build/layout/$*.log"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \

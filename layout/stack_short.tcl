@@ -1,37 +1,13 @@
 # Short stack layout
 
+source [file join [file dirname [info script]] lib draw.tcl]
+
 set cell stack_short
 set gds build/layout/stack_short.gds
 
-# Coordinate on the 5 nm grid, in microns
-proc u {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one layer over a rectangle
-proc rect {layer x0 y0 x1 y1} {
-    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] \
-        [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-# Horizontal and vertical wires
-proc hwire {layer y x0 x1 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-# Square of a layer centred on a point
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Vias at one point from a lower metal up to a higher one
+# This replaces the via of lib/draw.tcl, which has no li pad and lands on a
+# larger metal 4 pad.
 proc via {x y from to} {
     set levels {li m1 m2 m3 m4}
     set first [lsearch $levels $from]
@@ -63,21 +39,6 @@ proc via {x y from to} {
             }
         }
     }
-}
-
-# Bounding box of some layers inside a region of the loaded cell, or {}
-proc find {layers x0 y0 x1 y1} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
-    select clear
-    foreach layer $layers {
-        select more area $layer
-    }
-    lassign [select bbox] a b c d
-    select clear
-    if {$c - $a < 0.01} {
-        return {}
-    }
-    return [list $a $b $c $d]
 }
 
 # Outline of the loaded cell in microns

@@ -1,38 +1,14 @@
 # Sink stack layout
 
+source [file join [file dirname [info script]] lib draw.tcl]
+
 set cell stack_sink
 set gds build/layout/stack_sink.gds
 
-# Coordinate on the 5 nm grid, in microns
-proc u {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one layer over a rectangle
-proc rect {layer x0 y0 x1 y1} {
-    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] \
-        [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-# Square of a layer centred on a point
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Horizontal and vertical wires
-proc hwire {layer y x0 x1 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
 # Vias at one point from a lower metal up to a higher one
-# A flat via keeps its metal 1 within the height of a gate bar.
+# This replaces the via of lib/draw.tcl, whose li, metal 1 and metal 4 pads
+# are sized differently. A flat via keeps its metal 1 within the height of a
+# gate bar.
 proc via {x y from to {shape tall}} {
     set levels {li m1 m2 m3 m4 m5}
     set first [lsearch $levels $from]
