@@ -260,8 +260,8 @@ if {[catch {
 
     # Deep n-well, one rectangle under each isolated p-well, ringed and split by n-well at vr2
     # The split sits 0.6 um into the n-well bar, so that the bar covers the edge of
-    # mn2's half by the kit's 0.4 um outside and 1.03 um inside, and that half is
-    # legal on its own (the planted fault no_deep_nwell relies on it).
+    # mn2's half by the kit's 0.4 um outside and 1.03 um inside, and each half is
+    # legal on its own.
     set deep_split [expr {$hole3_right + 0.6}]
     rect dnwell $deep_left $deep_bottom $deep_split $deep_top
     rect dnwell $deep_split $deep_bottom $deep_right $deep_top
