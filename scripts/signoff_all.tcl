@@ -23,7 +23,8 @@ if {[lsearch -exact $configurations $main] < 0} {
 file mkdir build/signoff_all
 set main_log build/signoff_all/stimulator.log
 puts "signoff_all: signoff run $main -j $cores, log in $main_log"
-set main_run [open "|signoff run $main -j $cores >& $main_log" r]
+# A pipeline opened for writing with its output in a file: closing it waits
+set main_run [open "|signoff run $main -j $cores >& $main_log" w]
 
 # Run the others and keep the worst verdict
 set failed 0
