@@ -34,8 +34,15 @@ rcode0 code0 0 1k
 
 .option abstol=1e-11
 
+* Operating point from gmin stepping: from all-zero supplies a plain Newton
+* start put 3.8e169 into the kit's res_xhigh_po voltage coefficient at ss, 0 C
+.option noopiter
+
 .control
 set num_threads=1
+* XSPICE lowers trtol from 7 to 1 for the whole circuit when any A device is
+* in it; restore the analog default (design notes, CI over its 30 minutes)
+set xtrtol=7
 save v(xchannel.xcore.x) v(xchannel.preset) v(xchannel.strobe) v(xchannel.comp)
 + v(xchannel.trim5) v(xchannel.trim4) v(xchannel.trim3) v(xchannel.trim2)
 + v(xchannel.trim1) v(xchannel.trim0) v(cal_rst_n) v(cal_done)

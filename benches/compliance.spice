@@ -54,6 +54,10 @@ vhigh_on high_on 0 pwl(0 0 310u 0 310.1u 1)
 * four times the Newton iterations
 .option abstol=1e-11
 
+* Operating point from gmin stepping: from all-zero supplies a plain Newton
+* start put 3.8e169 into the kit's res_xhigh_po voltage coefficient at ss, 0 C
+.option noopiter
+
 .control
 set num_threads=1
 save v(sink_on) v(source_on) v.xlow.vs_we#branch v.xhigh.vs_we#branch

@@ -41,8 +41,14 @@ velectrode electrode_on 0 pwl(0 0 78u 0 78.1u 1)
 
 .option abstol=1e-11 gmin=1e-15 method=gear
 
+* Operating point from gmin stepping: from all-zero supplies a plain Newton
+* start put 3.8e169 into the kit's res_xhigh_po voltage coefficient at ss, 0 C
+.option noopiter
+
 .control
 set num_threads=1
+* trtol stays at the 1 that XSPICE sets: at 7 a 1.8 V peak read 0.16 V high,
+* at 3 a 5 V peak read 12.29 V (design notes, CI over its 30 minutes)
 tran 0.1u 250u 0 0.1u
 .endc
 

@@ -44,6 +44,10 @@ iinject 0 we pwl(0 0 15u 0 15.01u 50u 19u 50u 19.01u 0
 
 .option abstol=1e-11
 
+* Operating point from gmin stepping: from all-zero supplies a plain Newton
+* start put 3.8e169 into the kit's res_xhigh_po voltage coefficient at ss, 0 C
+.option noopiter
+
 .control
 set num_threads=1
 save v(xcore.x) v(xcore.xcmp.vcm) v(xcore.xpmir.gate) v(bias_en)

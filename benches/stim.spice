@@ -40,11 +40,18 @@ velectrode electrode_on 0 pwl(0 0 44u 0 44.1u 1)
 * four times the Newton iterations
 .option abstol=1e-11
 
+* Operating point from gmin stepping: from all-zero supplies a plain Newton
+* start put 3.8e169 into the kit's res_xhigh_po voltage coefficient at ss, 0 C
+.option noopiter
+
 * A mismatch sample needs only calibration and the full-scale cycle
 .csparam mismatch_sample={MC_MM_SWITCH}
 
 .control
 set num_threads=1
+* XSPICE lowers trtol from 7 to 1 for the whole circuit when any A device is
+* in it; restore the analog default (design notes, CI over its 30 minutes)
+set xtrtol=7
 save v(we) v(vret) v(cathodic) v(anodic) v(cal_rst_n) v(cal_done) v(vr1)
 + v(xchannel.sink_on) v(xchannel.source_on) v(xchannel.xcore.gshort) v(xchannel.xcore.t5) v(xchannel.xcore.t4) v(xchannel.xcore.t3) v(xchannel.xcore.t2)
 + v(xchannel.xcore.t1) v(xchannel.xcore.t0)

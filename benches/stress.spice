@@ -60,6 +60,10 @@ velectrode electrode_on 0 pwl(0 0 226u 0 226.1u 1 480u 1 480.1u 0)
 * four times the Newton iterations
 .option abstol=1e-11
 
+* Operating point from gmin stepping: from all-zero supplies a plain Newton
+* start put 3.8e169 into the kit's res_xhigh_po voltage coefficient at ss, 0 C
+.option noopiter
+
 * Run at a gmin of 1e-15, a thousandth of the default, so that a node held only by
 * gmin shows up in the peak. Gear integration, because the trapezoidal rule rang
 * on the stiff 1.8 V nodes at the switching edges and put 80 mV on their peak.
@@ -67,6 +71,8 @@ velectrode electrode_on 0 pwl(0 0 226u 0 226.1u 1 480u 1 480.1u 0)
 
 .control
 set num_threads=1
+* trtol stays at the 1 that XSPICE sets: at 7 a 1.8 V peak read 0.16 V high,
+* at 3 a 5 V peak read 12.29 V (design notes, CI over its 30 minutes)
 tran 0.4u 980u 0 0.4u
 .endc
 

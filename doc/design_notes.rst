@@ -671,6 +671,46 @@ Channel runs twice as long with the stacks extracted
    resistor nodes (it had 67 and 65), the sink 5 and 1 (92 and 88).
    @@SPEED@@
 
+CI over its 30 minutes
+   Seen: CI on commit 8e7efaa took 2,376 s. A stim mismatch sample took
+   189 s of CPU, 124 s of it in the first 45 us, up to the end of calibration
+   (2,916 of its 4,223 time points), and a stress run at fast took 910 to
+   924 s (folder runs, typ sample 1 and fast at 13.4 V, eight runs at once).
+   Cause: with any XSPICE A device in the circuit ngspice lowers the
+   truncation-error tolerance trtol from 7 to 1 for the whole circuit, and
+   each logic edge in calibration then took steps of a tenth of a picosecond.
+   Fix: the stim and cal benches, whose figures are charges, currents, times
+   and trim decisions, set xtrtol=7, the analog default. The sample then took
+   92 s and 1,868 points, and its charge mismatch moved from 0.0417 to
+   0.0468 %, its residual from 0.045 to 0.138 mV, and its trim code and
+   calibration time not at all; at typ the nominal run gives 0.0097 %
+   (0.0154 % before), 253.5 uA of overhead and 494.92 uA full scale in 159 s
+   (signoff sim), and slow and fast meet every row. The stress and open-lead
+   benches keep trtol at 1, because their figures are peaks: with xtrtol=7 the
+   stress bench at fast and 0 C gave 171 mV over the logic supply on the DAC's
+   xbufp1 (188 mV at a 0.1 us maximum step) against 8.6 mV with trtol at 1,
+   and at fast and 85 C it stopped with a time step too small at 932 us; with
+   xtrtol=3 at fast and 85 C it gave 12.29 V on the source's xmp3 (folder
+   runs). signoff_all also starts the drawn blocks' configurations only when
+   the channel's spec group has ended, so that they run beside its faults.
+   @@CITIME@@
+
+Calibration run void at slow
+   Seen: in the CI run of commit 8e7efaa the cal bench at slow printed
+   "Error: 3.81897e+169, 2 out of range for ^" in the short's extracted
+   divider resistor (x55) while it found its operating point, so signoff
+   voided the run, cal_decisions had no value at slow, and the planted
+   comparator fault could not be judged; the same deck without the settings
+   that signoff gives ngspice (among them the hsa compatibility mode) showed
+   no error (folder run). Cause: from all-zero supplies the plain Newton start took an
+   iterate with a huge voltage across a res_xhigh_po body, whose voltage
+   coefficient squares it; gmin stepping then found the right point, every
+   node within 1.1 V of ground (iref's diode). Fix: the benches that power up
+   from zero supplies start the operating point at gmin stepping (option
+   noopiter). An operating point of the slow cal deck with it ends at the
+   same node voltages with no error (folder run), and the whole cal bench at
+   slow is met (signoff sim, @@CALSLOW@@).
+
 Short's p-well forward after a fast WE rise, open
    Seen: the short's ms3 p-well pw3 goes 0.12 V forward to its deep n-well at
    typ and 0.175 V at fast and 85 C (stress bench, 819.9 us), and 0.133 V

@@ -12,8 +12,6 @@ if {[llength $configurations] == 0} {
 }
 
 # Start the channel's configuration, the longest by far, on every core
-# The drawn blocks' configurations then run one by one beside it on two more
-# jobs, so that the short ones do not wait for the channel's last runs.
 set cores [exec getconf _NPROCESSORS_ONLN]
 set main signoff/stimulator.toml
 if {[lsearch -exact $configurations $main] < 0} {
@@ -25,15 +23,46 @@ set main_log build/signoff_all/stimulator.log
 puts "signoff_all: signoff run $main -j $cores, log in $main_log"
 # A pipeline opened for writing with its output in a file: closing it waits
 set main_run [open "|signoff run $main -j $cores >& $main_log" w]
+set main_pids [pid $main_run]
 
-# Run the others and keep the worst verdict
+# Wait for the end of the channel's spec group or of its run
+proc main_spec_done {} {
+    global main_log main_pids
+    if {[file exists $main_log]} {
+        set in [open $main_log]
+        set text [read $in]
+        close $in
+        if {[regexp -line {^\S+\s+spec\s} $text]} {
+            return 1
+        }
+    }
+    # An ended run stays a zombie (state Z) until the pipeline is closed
+    foreach process $main_pids {
+        if {[catch {open /proc/$process/stat} in]} {
+            continue
+        }
+        set stat [read $in]
+        close $in
+        if {![regexp {^\d+ \(.*\) Z} $stat]} {
+            return 0
+        }
+    }
+    return 1
+}
+while {![main_spec_done]} {
+    after 5000
+}
+
+# The drawn blocks' configurations, one by one beside the channel's faults,
+# which leave most cores idle; keep the worst verdict
 set failed 0
+set jobs [expr {max(1, $cores / 2)}]
 foreach configuration $configurations {
     if {$configuration eq $main} {
         continue
     }
-    puts "signoff_all: signoff run $configuration -j 2"
-    if {[catch {exec signoff run $configuration -j 2 >@stdout 2>@stderr} message]} {
+    puts "signoff_all: signoff run $configuration -j $jobs"
+    if {[catch {exec signoff run $configuration -j $jobs >@stdout 2>@stderr} message]} {
         puts stderr "signoff_all: $configuration failed: $message"
         set failed 1
     }

@@ -59,6 +59,10 @@ velectrode electrode_on 0 pwl(0 0 10u 0 10.1u 1)
 
 .option abstol=1e-11
 
+* Operating point from gmin stepping: from all-zero supplies a plain Newton
+* start put 3.8e169 into the kit's res_xhigh_po voltage coefficient at ss, 0 C
+.option noopiter
+
 .control
 set num_threads=1
 save v(sink_on) v(source_on) v.xelectrode.vs_we#branch

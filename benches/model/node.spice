@@ -70,6 +70,10 @@ vinject inject we 0
 
 .option abstol=1e-11
 
+* Operating point from gmin stepping: from all-zero supplies a plain Newton
+* start put 3.8e169 into the kit's res_xhigh_po voltage coefficient at ss, 0 C
+.option noopiter
+
 .control
 set num_threads=1
 save v(xcore.x) v(we) v(preset) vinject#branch
