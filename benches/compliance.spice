@@ -11,8 +11,9 @@ xlow we vret low_on 0 bench_electrode tissue=1k
 xhigh we vret high_on 0 bench_electrode tissue=5k
 ccomp comp 0 5f
 
-* The bench stands in for the logic: code 31, trim at mid-code, no calibration
-vhigh logic_high 0 pwl(0 0 5u {vlogic})
+* The bench stands in for the logic: code 31, trim at mid-code, no calibration.
+* The inputs rise after the supply ramp, as the datasheet's power-up order asks.
+vhigh logic_high 0 pwl(0 0 7u 0 8u {vlogic})
 vlow logic_low 0 0
 rbias logic_high bias_en 1k
 rdac4 logic_high dac4 1k

@@ -54,6 +54,10 @@ vpre pre 0 0
 vpreb preb 0 {vdd / 3}
 vstrobe strobe 0 0
 
+* Operating points from gmin stepping: the plain Newton start failed at every
+* code and took a third of the run
+.option noopiter
+
 .control
 set num_threads=1
 op

@@ -13,9 +13,10 @@ xchannel vh vr2 vr1 vret vdd vss iref clk enable cal_rst_n cathodic anodic
 xelectrode we vret electrode_on 0 bench_electrode
 ccal_done cal_done 0 1p
 
-* Calibrations railed each way by 50 uA into WE, then a normal one. The current
-* flows only while the clamp is on, from 116 us and from 157 us, because an ideal
-* source into an open WE would charge it past any real leakage.
+* Calibrations railed each way by 50 uA into WE; the full-scale cycle runs on
+* the trim that the second leaves. The current flows only while the clamp is
+* on, from 116 us and from 157 us, because an ideal source into an open WE
+* would charge it past any real leakage.
 iinject 0 we pwl(0 0 116u 0 116.01u 50u 141u 50u 141.01u 0
 + 157u 0 157.01u -50u 183u -50u 183.01u 0)
 
@@ -26,8 +27,7 @@ aclock 0 clk bench_clock
 * Other pins through 1 kOhm with 5 ns edges, changing on falling clock edges
 venable enable_s 0 pwl(0 0 110u 0 110.005u {vlogic})
 vreset reset_s 0 pwl(0 0 111u 0 111.005u {vlogic} 150u {vlogic} 150.005u 0
-+ 152u 0 152.005u {vlogic} 190u {vlogic} 190.005u 0 192u 0 192.005u {vlogic}
-+ 723u {vlogic} 723.005u 0 725u 0 725.005u {vlogic})
++ 152u 0 152.005u {vlogic} 723u {vlogic} 723.005u 0 725u 0 725.005u {vlogic})
 vcode code_s 0 pwl(0 0 100u 0 100.005u {vlogic})
 
 * A code-31 cycle into the electrode. With the electrode open, 20 us phases:

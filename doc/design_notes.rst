@@ -536,7 +536,12 @@ Peaks read at the trapezoidal rule's ringing
    channel, folder run) gave peak_v 5.3433 V and peak_thin_v 2.072 V with the
    trapezoidal rule and a 0.4 us maximum step, and 5.3404 V and 1.991 V with
    gear at the same step, in 9.6 minutes of CPU instead of 8. Fix: the stress
-   and open-lead benches integrate with gear. @@CONVERGENCE@@
+   and open-lead benches integrate with gear. A run of the same bench with
+   the maximum step cut fourfold, to 0.1 us, was started and stopped
+   unfinished, so no step cut is recorded for gear. With the three stacks
+   drawn, gear at 0.4 us gives 5.2906 V and 8.6 mV over the logic supply at
+   fast and 0 C, and 5.2095 V and 7.0 mV at fast and 85 C (folder runs of the
+   decks of commit 9ad0960).
 
 mn3's p-well forward with WE at vh
    Seen: the sink's WE-end divider put g3 at vret + 0.4 (WE - vret), above vr2
@@ -691,9 +696,30 @@ CI over its 30 minutes
    xbufp1 (188 mV at a 0.1 us maximum step) against 8.6 mV with trtol at 1,
    and at fast and 85 C it stopped with a time step too small at 932 us; with
    xtrtol=3 at fast and 85 C it gave 12.29 V on the source's xmp3 (folder
-   runs). signoff_all also starts the drawn blocks' configurations only when
-   the channel's spec group has ended, so that they run beside its faults.
-   @@CITIME@@
+   runs). The inl bench, whose 40 operating points each failed a plain Newton
+   start before gmin stepping, now starts them at gmin stepping: a sample took
+   25 s instead of 39 s with the same currents at every code and trim step
+   but the 96 pA at code 0, which moved by 0.03 pA (folder run). In the
+   stress bench the first 200 us, with its three calibrations, held 6,015 of
+   15,079 time points (folder runs stopped at 200, 480, 720 and 980 us, on
+   the design before the stacks were drawn), and the bench no longer runs a
+   normal calibration between the second railed one and the full-scale
+   cycle, which now runs on the trim that the railed one leaves; the
+   calibration that starts with WE near vh stays. signoff_all also starts the drawn blocks'
+   configurations only when the channel's spec group has ended, so that they
+   run beside its faults. @@CITIME@@
+
+Compliance run stopped at fast
+   Seen: in the CI runs of commits 8e7efaa and 9ad0960 the compliance bench
+   at fast stopped at 3.25 us with a time step too small at the sink's mn3
+   p-well junction (xwellmn3), so compliance had no value at fast. Cause: the
+   bench stands in for the logic and raised bias_en, the code and the trim
+   with the supply ramp, against the datasheet's power-up order, which
+   raises enable after the supplies; the current path then came up while
+   the rails ramped. Fix: the bench raises those inputs from 7 to 8 us, after
+   the 5 us ramp, as the stim bench raises enable at 8 us; the run at fast
+   then finishes (folder run). Enable high during the supply ramp is not
+   simulated.
 
 Calibration run void at slow
    Seen: in the CI run of commit 8e7efaa the cal bench at slow printed
@@ -709,7 +735,7 @@ Calibration run void at slow
    from zero supplies start the operating point at gmin stepping (option
    noopiter). An operating point of the slow cal deck with it ends at the
    same node voltages with no error (folder run), and the whole cal bench at
-   slow is met (signoff sim, @@CALSLOW@@).
+   slow is met: no wrong decision, the least drift 128.6 mV (signoff sim).
 
 Short's p-well forward after a fast WE rise, open
    Seen: the short's ms3 p-well pw3 goes 0.12 V forward to its deep n-well at

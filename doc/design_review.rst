@@ -263,8 +263,8 @@ with the former block runner in the first cut of the block).
      - minor
      - The sink's divider is a third, so g3 meets vr2 as WE meets vh and the
        follower mn3 holds n2 below its deep n-well. @@D3@@
-     - rows well_forward, well_forward_cold, open_lead_wells,
-       open_lead_wells_cold; stack_sink rows fall_ratio and rise_ratio
+     - rows well_forward, well_forward_cold, open_lead_wells; stack_sink
+       rows fall_ratio and rise_ratio
    * - D4
      - The datasheet let each rail sit 0.3 V off, and at fast, 13.4 V and 0 C
        that gave 5.53 V on the comparator's xstlp (vr1 and vr2 high) and
@@ -283,7 +283,7 @@ with the former block runner in the first cut of the block).
        short's dividers, which keeps each WE-end device's source close
        behind WE. A new bench runs a lone anodic and a lone cathodic phase
        into 1 GOhm after calibration. @@D5@@
-     - rows open_lead_stress, open_lead_wells and their 0 C twins
+     - rows open_lead_stress, open_lead_wells, and rail_tolerance at 0 C
    * - D6
      - Magic printed 26 CIF errors (layer HVI) when it wrote the sink
        mirror's GDS.

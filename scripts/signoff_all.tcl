@@ -25,7 +25,7 @@ puts "signoff_all: signoff run $main -j $cores, log in $main_log"
 set main_run [open "|signoff run $main -j $cores >& $main_log" w]
 set main_pids [pid $main_run]
 
-# Wait for the end of the channel's spec group or of its run
+# Wait for the channel's spec group
 proc main_spec_done {} {
     global main_log main_pids
     if {[file exists $main_log]} {
@@ -53,8 +53,8 @@ while {![main_spec_done]} {
     after 5000
 }
 
-# The drawn blocks' configurations, one by one beside the channel's faults,
-# which leave most cores idle; keep the worst verdict
+# Drawn blocks' configurations, beside the channel's faults
+# The faults group leaves most cores idle.
 set failed 0
 set jobs [expr {max(1, $cores / 2)}]
 foreach configuration $configurations {

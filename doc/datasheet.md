@@ -369,8 +369,9 @@ No two terminals of any device may see more than 5.5 V, and the design holds
 this by its tiers and its stack gates, not by any limit in the PDK's models,
 so two benches probe every kit device of the channel over a run at 13.4 V. The
 stress bench runs a power-up over 100 us, calibrations with 50 uA driven into
-WE and then drawn from it, a normal calibration, a full-scale cycle, cycles
-with the electrode open, and a power-down. The open-lead bench runs a power-up
+WE and then drawn from it, a full-scale cycle on the trim that the second
+leaves, cycles with the electrode open, a calibration that starts with WE
+near vh after a lone anodic phase, and a power-down. The open-lead bench runs a power-up
 over 40 us, a calibration, and then a lone anodic and a lone cathodic phase of
 30 us into an open lead (1 GOhm), each followed by the short. It also runs
 with the rails off by their tolerance (row rail_tolerance). Both integrate
@@ -381,10 +382,10 @@ figures:
 
 | Figure | What it is | Row |
 |---|---|---|
-| peak_v | largest voltage between two terminals of a 5 V transistor, between the plates of a MIM capacitor, or between the ends of a resistor | peak_stress, peak_stress_cold, open_lead_stress, open_lead_stress_cold, rail_tolerance: at most 5.5 V |
+| peak_v | largest voltage between two terminals of a 5 V transistor, between the plates of a MIM capacitor, or between the ends of a resistor | peak_stress, peak_stress_cold, open_lead_stress, rail_tolerance: at most 5.5 V |
 | peak_thin_v | the same for the 1.8 V transistors | |
 | thin_over_mv | how far peak_thin_v rises above the corner's vdd, or 0 | thin_overshoot, thin_overshoot_cold: at most 50 mV |
-| well_forward_v | largest forward bias of an isolated p-well to its deep n-well, or 0 | well_forward, well_forward_cold, open_lead_wells, open_lead_wells_cold: at most 0.1 V |
+| well_forward_v | largest forward bias of an isolated p-well to its deep n-well, or 0 | well_forward, well_forward_cold, open_lead_wells: at most 0.1 V |
 | pwell_reverse_max | largest reverse bias of those junctions | none, within the PDK's 11 V |
 | nwell_forward_v, nwell_reverse_max | largest forward and reverse bias of an n-well or deep n-well to the substrate | none |
 
