@@ -541,7 +541,12 @@ Peaks read at the trapezoidal rule's ringing
    unfinished, so no step cut is recorded for gear. With the three stacks
    drawn, gear at 0.4 us gives 5.2906 V and 8.6 mV over the logic supply at
    fast and 0 C, and 5.2095 V and 7.0 mV at fast and 85 C (folder runs of the
-   decks of commit 9ad0960).
+   decks of commit 9ad0960). The open-lead bench runs at a 0.1 us maximum
+   step: against a run at 0.4 us, a fourfold cut, peak_v moved by at most
+   0.13 mV and the largest p-well forward bias by at most 4 mV at typ, slow
+   and fast, but the 1.8 V peak at fast fell from 2.102 to 1.986 V, so 0.4 us
+   was not converged there (folder runs of the decks of commit 9ad0960
+   against its CI run).
 
 mn3's p-well forward with WE at vh
    Seen: the sink's WE-end divider put g3 at vret + 0.4 (WE - vret), above vr2
@@ -673,8 +678,9 @@ Channel runs twice as long with the stacks extracted
    whose time constant of about 0.1 ns held the time step down on every edge.
    Fix: every divider resistor is drawn as a few equal snakes, as the short's
    were from the start. The extracted source stack now has 5 resistors and 3
-   resistor nodes (it had 67 and 65), the sink 5 and 1 (92 and 88).
-   @@SPEED@@
+   resistor nodes (it had 67 and 65), the sink 5 and 1 (92 and 88). In
+   the CI run of commit 9d70611 a stress run took 735 to 927 s and an
+   open-lead run 309 to 357 s, eight runs at once.
 
 CI over its 30 minutes
    Seen: CI on commit 8e7efaa took 2,376 s. A stim mismatch sample took
@@ -707,7 +713,9 @@ CI over its 30 minutes
    cycle, which now runs on the trim that the railed one leaves; the
    calibration that starts with WE near vh stays. signoff_all also starts the drawn blocks'
    configurations only when the channel's spec group has ended, so that they
-   run beside its faults. @@CITIME@@
+   run beside its faults. CI on commit 9d70611 took 1,744 s (spec group
+   1,400 s, faults 312 s, 11,499 s of CPU), against 2,068 s on commit
+   9ad0960, which had folder runs beside it, and 2,376 s on commit 8e7efaa.
 
 Compliance run stopped at fast
    Seen: in the CI runs of commits 8e7efaa and 9ad0960 the compliance bench

@@ -244,7 +244,11 @@ with the former block runner in the first cut of the block).
        divider of the same ratio holds at (WE + gsb) / 2, so neither carries
        more than 4.47 V at 13.4 V. The probes judge every kit device: MIM
        plates and resistor ends into peak_v, both well junctions reported, and
-       an unknown kit device stops the script. @@D1@@
+       an unknown kit device stops the script. In the CI run of commit 9d70611
+       no MIM capacitor or resistor sets peak_v at any corner; the largest
+       is 5.3281 V (slow, 13.4 V) on the short's xms3, over 693 5 V and 30
+       1.8 V transistors, 62 MIM capacitors, 9 resistors, 16 p-well and 34
+       n-well junctions.
      - rows peak_stress, peak_stress_cold, open_lead_stress, rail_tolerance;
        test_stress_probes
    * - D2
@@ -254,15 +258,26 @@ with the former block runner in the first cut of the block).
      - minor
      - The stress and open-lead benches integrate with gear. A new row judges
        the 1.8 V devices' peak above the corner's vdd, at most 50 mV.
-       @@D2@@
-     - rows thin_overshoot, thin_overshoot_cold; @@D2COVER@@
+       In the CI run of commit 9d70611 the 1.8 V devices rise at most
+       18.2 mV above the corner's vdd in the stress bench (slow), and
+       13.6 mV at 0 C (typ). The stress and open-lead benches keep the trtol
+       of 1 that XSPICE sets, because at 7 the 1.8 V peak read 0.16 V high
+       (design notes, CI over its 30 minutes).
+     - rows thin_overshoot, thin_overshoot_cold; dac_array row
+       thin_overshoot (14.6 to 19.2 mV with every bit switching both ways)
    * - D3
      - With the sink off and WE at 13.4 V and 0 C, the sink's g3 sat a
        junction above vr2 and mn3's p-well 0.30 to 0.34 V forward (ss, tt,
        ff).
      - minor
      - The sink's divider is a third, so g3 meets vr2 as WE meets vh and the
-       follower mn3 holds n2 below its deep n-well. @@D3@@
+       follower mn3 holds n2 below its deep n-well. In the CI run of commit
+       9d70611 the sink's junctions set well_forward_v in no stress or
+       open-lead run; the largest p-well forward bias is the short's pw3
+       (0.120 V at typ, 0.175 V at fast, left open in signoff/pending) or
+       the source level shifter's pw2b (0.082 to 0.094 V), and the sink's
+       divider meets its fast-edge rows at 101.9 to 108.8 % of its DC
+       ratio.
      - rows well_forward, well_forward_cold, open_lead_wells; stack_sink
        rows fall_ratio and rise_ratio
    * - D4
@@ -273,7 +288,10 @@ with the former block runner in the first cut of the block).
      - The datasheet requires 0.1 V. The short's hold-plate pull-down is
        8 times wider, so the plate stays near vr1 on a fast WE fall. The
        open-lead bench runs with vr1 0.1 V low and vr2 and vret 0.1 V high, at
-       0 C on every corner. @@D4@@
+       0 C on every corner. In the CI run of commit 9d70611 it gives
+       5.4129 V (typ), 5.4081 V (slow) and 5.4260 V (fast), on the source's
+       xclamplo at typ and fast and the source level shifter's xdna at
+       slow.
      - row rail_tolerance
    * - D5
      - With the tissue open an anodic phase drove WE towards vh, mn3's p-well
@@ -282,7 +300,11 @@ with the former block runner in the first cut of the block).
      - Mended with D3, and by the fast-edge coupling of the sink's and the
        short's dividers, which keeps each WE-end device's source close
        behind WE. A new bench runs a lone anodic and a lone cathodic phase
-       into 1 GOhm after calibration. @@D5@@
+       into 1 GOhm after calibration. In the CI run of commit 9d70611 every
+       open-lead run finishes, peak_v is 5.2307 V (typ), 5.3251 V (slow)
+       and 5.1795 V (fast), and the largest p-well forward bias is 0.030 V
+       (typ), 0.014 V (slow) and 0.133 V (fast, the short's pw3, left open
+       in signoff/pending).
      - rows open_lead_stress, open_lead_wells, and rail_tolerance at 0 C
    * - D6
      - Magic printed 26 CIF errors (layer HVI) when it wrote the sink

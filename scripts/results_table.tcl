@@ -511,6 +511,7 @@ proc schematic_area {path cell} {
     set gate 0.0
     set capacitor 0.0
     set resistor 0.0
+    set junctions 0
     foreach line [split $text \n] {
         set line [string trim [lindex [split $line \$] 0]]
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
@@ -546,7 +547,11 @@ proc schematic_area {path cell} {
                     dict set parameters w 0.[lindex $match 1]
                 }
             }
-            {^sky130_fd_pr__model__parasitic__diode_} - {^sky130_fd_pr__res_generic_m} {
+            {^sky130_fd_pr__model__parasitic__diode_} {
+                incr junctions
+                continue
+            }
+            {^sky130_fd_pr__res_generic_m} {
                 continue
             }
             default {
@@ -561,7 +566,11 @@ proc schematic_area {path cell} {
         set area [expr {[dict get $parameters w] * [dict get $parameters l] * [dict get $parameters m]}]
         set $kind [expr {[set $kind] + $area}]
     }
+    # A well cell holds only junction models, which take no area of their own
     if {$gate + $capacitor + $resistor == 0} {
+        if {$junctions > 0} {
+            return {}
+        }
         error "$path holds no device of the subcircuit $cell"
     }
     return [list $gate $capacitor $resistor]
@@ -658,6 +667,7 @@ if {[catch {
     # Areas of the drawn blocks from their sign-off, the others from the schematic
     set drawn_rows {}
     set schematic_rows {}
+    set well_cells {}
     set totals {0.0 0.0 0.0}
     foreach config $configs {
         if {[dict get $config kind] eq "analog"} {
@@ -679,12 +689,20 @@ if {[catch {
             }
             set path [file join $root [string map [list \{cell\} $cell] [dict get $config schematic]]]
             set areas [schematic_area $path $cell]
+            if {![llength $areas]} {
+                lappend well_cells $cell
+                continue
+            }
             lappend schematic_rows [list $cell {*}[lmap area $areas {format %.0f $area}]]
             set totals [lmap total $totals area $areas {expr {$total + $area}}]
         }
     }
     lappend schematic_rows [list total {*}[lmap total $totals {format %.0f $total}]]
-    set area_body "$signature The blocks not yet drawn are summed from their schematics in spice/.\n\n"
+    set area_body "$signature The blocks not yet drawn are summed from their schematics in spice/."
+    if {[llength $well_cells]} {
+        append area_body " [join $well_cells {, }] hold only the drawn stacks' well junctions and have no area of their own."
+    }
+    append area_body "\n\n"
     if {[llength $drawn_rows]} {
         append area_body [table_text {Block {Area (um2)} Source {MOS gate area in the schematic (um2)}} $drawn_rows]
         append area_body "\n\n"

@@ -83,6 +83,8 @@ check "sink_mirror area from its sign-off" {[lrange [row $text sink_mirror] 1 3]
 check "mirror_case gate, MIM and resistor area" {[lrange [row $text mirror_case] 1 3] eq {11 100 35}}
 check "switch_case gate area counts m" {[lrange [row $text switch_case] 1 3] eq {4 0 0}}
 check "area total" {[lrange [row $text total] 1 3] eq {15 100 35}}
+check "wells_case has no area row" {![llength [row $text wells_case]]}
+check "wells_case named as junctions alone" {[string first "wells_case hold only the drawn stacks' well junctions" $text] >= 0}
 check "drawn blocks not summed from the schematic" {[row $text dac_array] eq ""}
 
 # Stress figures beside peak_v
@@ -126,6 +128,7 @@ foreach {name replacement target} {
     datasheet_no_marker   datasheet_no_marker.md      datasheet.md
     datasheet_twice       datasheet_twice.md          datasheet.md
     schematic_unknown     mirror_case_unknown.spice   project/spice/mirror_case.spice
+    schematic_empty       wells_case_empty.spice      project/spice/wells_case.spice
     config_open_array     stimulator_open_array.toml  project/signoff/stimulator.toml
     no_table              {}                          run/stimulator/spec/table.md
     no_values             {}                          run/sink_mirror/spec/values.csv

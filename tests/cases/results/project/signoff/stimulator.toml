@@ -1,4 +1,4 @@
-# Channel sign-off, two test cells beside the drawn blocks
+# Channel sign-off, three test cells beside the drawn blocks
 include = "signoff/stimulator.limits.toml"
 
 [library]
@@ -7,6 +7,7 @@ cells = [
     "dac_array",
     "sink_mirror",
     "switch_case",
+    "wells_case",
 ]
 schematic = "spice/{cell}.spice"
 

@@ -23,29 +23,38 @@ source, the curves and the area.
 
 ## Results
 
-In the CI run of commit 2a5d6e4 (2026-12-21), `signoff run` ended SIGNOFF PASS
-for the channel, the DAC array and the sink mirror. The table gives the worst
-figure over the three corners, or over 20 mismatch samples at typ where it
-says so. The channel's figures come from the schematic with the DAC array and
-the sink mirror extracted, the model's from the real-number model against
-those transistors, the logic's from RTL simulation in Icarus and the flow's
-from the routed logic. The datasheet's Results section gives every row at
-every corner.
+In the CI run of commit 9d70611 (2026-12-21, 29 minutes on 8 cores),
+`signoff run` ended SIGNOFF PASS for the DAC array, the sink mirror and the
+three output stacks, and SIGNOFF OPEN for the channel: every row of the
+specification is met, and two of the project's own rows stand open in
+signoff/pending with their reasons (the short's p-well junction goes up to
+0.175 V forward, against 0.1 V, after a fast WE rise into an open lead). The
+table gives the worst figure over the three corners, or over 20 mismatch
+samples at typ where it says so. The channel's figures come from the
+schematic with the DAC array, the sink mirror and the three output stacks
+extracted, the model's from the real-number model against those
+transistors, the logic's from RTL simulation in Icarus and the flow's from
+the routed logic. The datasheet's Results section gives every row at every
+corner.
 
 | Row | Worst | Limit |
 |---|---|---|
-| charge mismatch after calibration | 0.035 %, and 0.23 % over 20 samples | 1 % |
-| residual electrode voltage | 0.61 mV | 15 mV |
+| charge mismatch after calibration | 0.040 %, and 0.21 % over 20 samples | 1 % |
+| residual electrode voltage | 0.90 mV | 15 mV |
 | calibration time | 30.9 us | 50 us |
-| compliance, 5 kOhm against 1 kOhm | 0.044 % | 3 % |
-| peak stress at 13.4 V | 5.35 V | 5.5 V |
-| output INL, 20 samples | 0.10 LSB | 0.5 LSB |
+| compliance, 5 kOhm against 1 kOhm | 0.061 % | 3 % |
+| peak stress at 13.4 V, and at 13.4 V and 0 C | 5.33 V, 5.30 V | 5.5 V |
+| peak stress, open lead, and with the rails 0.1 V off at 0 C | 5.33 V, 5.43 V | 5.5 V |
+| 1.8 V devices above the logic supply | 18.2 mV | 50 mV |
+| p-well forward bias, and with the lead open (open items) | 0.175 V, 0.133 V | 0.1 V |
+| output INL, 20 samples | 0.19 LSB | 0.5 LSB |
 | supply current beyond the load, typ | 253.5 uA | 300 uA |
-| full-scale current | 494.8 to 495.1 uA | 471.2 to 520.8 uA |
-| model against transistors, charge per phase | 0.080 % | 2 % |
+| full-scale current | 494.7 to 495.1 uA | 471.2 to 520.8 uA |
+| model against transistors, charge per phase | 0.079 % | 2 % |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |
 | setup and hold slack at slow and fast, 5 % derate | 296.66 ns, 0.130 ns | at least 0 |
 | routing violations | 0 | 0 |
+| output stacks' WE-end gate on a 10 ns edge, in % of the DC ratio (source, sink, short) | 101.7 to 103.1, 101.9 to 108.8, 113.8 to 115.9 | 95 to 105, 98 to 110, 109 to 121 |
 
 ## Running it
 
