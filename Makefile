@@ -27,7 +27,7 @@ help:
 	@echo "make build    the default (also make, make all): the logic compiled for the co-simulation, and the stress probes"
 	@echo "make pdk      check that PDK_ROOT (now $(PDK_ROOT)) holds sky130A"
 	@echo "make sim      one bench at one corner through signoff sim (BENCH=$(BENCH) CORNER=$(CORNER) SAMPLES=$(SAMPLES)),"
-	@echo "              BENCH=stim|stress|open_lead|compliance|inl|cal|settling|preamp|model, CORNER=typ|slow|fast;"
+	@echo "              BENCH=stim|stress|open_electrode|compliance|inl|cal|settling|preamp|model, CORNER=typ|slow|fast;"
 	@echo "              a bench runs once for each condition its rows name (stress at fast: 13.4 V, and 13.4 V at 0 C)"
 	@echo "make check    the project's tests, the layouts, then signoff run on every configuration in signoff/"
 	@echo "make test     the project's tests alone"
@@ -79,7 +79,7 @@ build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
 # One bench at one corner, nominal matching unless SAMPLES is set
 SIM_TIME_stim       := about 1.5 minutes
 SIM_TIME_stress     := about 10 minutes
-SIM_TIME_open_lead  := about 5 minutes
+SIM_TIME_open_electrode  := about 5 minutes
 SIM_TIME_cal        := about 2 minutes
 SIM_TIME_compliance := about 1 minute
 SIM_TIME_inl        := under half a minute

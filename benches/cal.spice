@@ -41,7 +41,8 @@ rcode0 code0 0 1k
 .control
 set num_threads=1
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when any A device is
-* in it; restore the analog default (design notes, CI over its 30 minutes)
+* in it; restore the analog default (design notes, CI over 30 minutes with
+* the stacks extracted)
 set xtrtol=7
 save v(xchannel.xcore.x) v(xchannel.preset) v(xchannel.strobe) v(xchannel.comp)
 + v(xchannel.trim5) v(xchannel.trim4) v(xchannel.trim3) v(xchannel.trim2)

@@ -50,7 +50,8 @@ velectrode electrode_on 0 pwl(0 0 44u 0 44.1u 1)
 .control
 set num_threads=1
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when any A device is
-* in it; restore the analog default (design notes, CI over its 30 minutes)
+* in it; restore the analog default (design notes, CI over 30 minutes with
+* the stacks extracted)
 set xtrtol=7
 save v(we) v(vret) v(cathodic) v(anodic) v(cal_rst_n) v(cal_done) v(vr1)
 + v(xchannel.sink_on) v(xchannel.source_on) v(xchannel.xcore.gshort) v(xchannel.xcore.t5) v(xchannel.xcore.t4) v(xchannel.xcore.t3) v(xchannel.xcore.t2)

@@ -72,7 +72,8 @@ velectrode electrode_on 0 pwl(0 0 226u 0 226.1u 1 480u 1 480.1u 0)
 .control
 set num_threads=1
 * trtol stays at the 1 that XSPICE sets: at 7 a 1.8 V peak read 0.16 V high,
-* at 3 a 5 V peak read 12.29 V (design notes, CI over its 30 minutes)
+* at 3 a 5 V peak read 12.29 V (design notes, CI over 30 minutes with the
+* stacks extracted)
 tran 0.4u 980u 0 0.4u
 .endc
 

@@ -17,7 +17,7 @@ and its corner:
   that does not say otherwise, or through ``signoff sim benches/blocks.toml
   NAME_tb --corner ...`` (``make block BENCH=NAME_tb CORNER=...``), which takes
   each corner's own, where the figure says so;
-- a channel bench (stim, stress, open_lead, compliance, inl, cal, settling,
+- a channel bench (stim, stress, open_electrode, compliance, inl, cal, settling,
   preamp, model), run by ``signoff sim signoff/stimulator.toml BENCH --corner
   ... --samples 0``;
 - a scratch deck: one stack alone at 13.4 V with ideal rails, the sink off or
@@ -502,15 +502,15 @@ Stress bench with gmin at 1e-15
    the sink pulls WE from vret to 0 V within 10 ns, and the hold plate of the
    short dips below vr1 before xhpn pulls it back.
 
-Stress coverage, open lead and the drawn stacks
------------------------------------------------
+Stress coverage, open electrode and the drawn stacks
+----------------------------------------------------
 
 These entries come from the review of the signed-off channel (D1 to D6 in
 doc/design_review.rst) and from drawing the three output stacks.
 
 A MIM capacitor across two tiers
    Seen: the short's compensation capacitor sat between WE and gsb, so with
-   the short open it carried vr2 - WE: 9.06 V in the open-lead bench (typ,
+   the short open it carried vr2 - WE: 9.06 V in the open-electrode bench (typ,
    13.4 V), where nothing had probed it. Cause: the stress probes knew only
    transistors and p-well junctions. Fix: the compensation is a pair of equal
    capacitors in series, WE to cm to gsb, whose midpoint cm a divider of the
@@ -527,7 +527,7 @@ Stress probes that skipped passive devices
    (forward and reverse, both reported), and stops on a kit device it has no
    rule for. The channel's netlist gives 693 5 V and 30 1.8 V transistors, 62 MIM
    capacitors, 9 resistors, 16 p-well and 34 n-well junctions, which the
-   stress and open-lead benches print. test_stress_probes covers each class,
+   stress and open-electrode benches print. test_stress_probes covers each class,
    each in both orders where the script picks a worst, and an unknown kit
    device.
 
@@ -536,12 +536,12 @@ Peaks read at the trapezoidal rule's ringing
    channel, folder run) gave peak_v 5.3433 V and peak_thin_v 2.072 V with the
    trapezoidal rule and a 0.4 us maximum step, and 5.3404 V and 1.991 V with
    gear at the same step, in 9.6 minutes of CPU instead of 8. Fix: the stress
-   and open-lead benches integrate with gear. A run of the same bench with
+   and open-electrode benches integrate with gear. A run of the same bench with
    the maximum step cut fourfold, to 0.1 us, was started and stopped
    unfinished, so no step cut is recorded for gear. With the three stacks
    drawn, gear at 0.4 us gives 5.2906 V and 8.6 mV over the logic supply at
    fast and 0 C, and 5.2095 V and 7.0 mV at fast and 85 C (folder runs of the
-   decks of commit 9ad0960). The open-lead bench runs at a 0.1 us maximum
+   decks of commit 9ad0960). The open-electrode bench runs at a 0.1 us maximum
    step: against a run at 0.4 us, a fourfold cut, peak_v moved by at most
    0.13 mV and the largest p-well forward bias by at most 4 mV at typ, slow
    and fast, but the 1.8 V peak at fast fell from 2.102 to 1.986 V, so 0.4 us
@@ -554,28 +554,28 @@ mn3's p-well forward with WE at vh
    held g3 a junction above vr2 and the follower mn3 lifted n2, and with it
    mn3's p-well, 0.31 V (tt), 0.29 V (ss) and 0.33 V (ff) forward to its deep
    n-well at 0 C (scratch deck, WE held at 13.4 V). With the tissue open the
-   open-lead bench (typ) gave 0.20 V, and the review saw ngspice stop there.
+   open-electrode bench (typ) gave 0.20 V, and the review saw ngspice stop there.
    Fix: the sink's divider is a third, g3 = vret + (WE - vret) / 3, which meets
    vr2 as WE meets vh, so the follower holds n2 just below vr2. The same deck
    then gives the p-well 0.04 to 0.12 V reverse at ss, tt and ff, 0 and 85 C,
    and mn3 4.5 V from drain to source.
 
 mn3 and ms3 5.4 to 5.6 V from drain to source on a fast WE rise
-   Seen: an anodic phase into an open lead lifts WE from vret to vh within
+   Seen: an anodic phase into an open electrode lifts WE from vret to vh within
    about 30 ns. The short's ms3 took 5.64 V from WE to its source n2 (stress
-   bench, slow, 13.4 V, at 601.95 us), and the sink's mn3 5.36 V (open-lead
+   bench, slow, 13.4 V, at 601.95 us), and the sink's mn3 5.36 V (open-electrode
    bench, typ). Cause: n2 follows g3 through the device as a source follower,
    which needs a threshold of gate drive to slew the p-well's junction
    capacitance, so n2 lags g3 by about 0.9 V during the edge while WE is
    already at vh. Fix: the divider capacitors couple a fast edge somewhat above
-   the resistors' third, so that g3 leads. The short's pair is 14 and 21 units
+   the resistors' third, so that g3 runs ahead. The short's pair is 14 and 21 units
    (it was 12 and 23), and the scratch deck at ss and 0 C gives ms3 5.38,
    5.22, 5.06 and 4.90 V for 12, 13, 14 and 15 coupling units. The short's
-   p-well follows the lower of WE and n2, so the lead costs it nothing.
+   p-well follows the lower of WE and n2, so running ahead costs it nothing.
    Attempt on the sink: the same coupling (2 and 4 units, 110 to 114 % of the
    DC ratio once extracted) lifted n2 above vr2 on the same edges, and mn3's
    p-well went 0.12 V forward (stress bench, typ), 0.137 V (fast, 0 C), 0.133 V
-   (open-lead bench, fast), and ngspice stopped at that junction (stress bench,
+   (open-electrode bench, fast), and ngspice stopped at that junction (stress bench,
    fast, 85 C, 561.9 us). A capacitor from WE to n2 was tried in the scratch
    deck: 6 x 6 um left mn3 at 5.25 V (ss, 0 C) with the well 0.015 V reverse
    (ff, 85 C), and 6.5 x 6.5 um put the well 0.09 V forward, too narrow a
@@ -584,15 +584,15 @@ mn3 and ms3 5.4 to 5.6 V from drain to source on a fast WE rise
    it, stack_sink configuration, extracted). Scratch decks with 400 um2
    against 880 to 900 um2 gave mn3 5.31 to 5.36 V at ss and 0 C and the well
    0.04 V reverse at ff and 85 C.
-   In the channel no run of the stress or open-lead bench then finds the
+   In the channel no run of the stress or open-electrode bench then finds the
    sink's p-well forward, and the largest stress at slow, 5.33 V, sits on the
-   source stack's WE-end gate clamp (stress and open-lead benches, 13.4 V,
+   source stack's WE-end gate clamp (stress and open-electrode benches, 13.4 V,
    extracted stacks).
 
 Comparator bias sink kicked above vr1 at enable
    Seen: the drain of the comparator's bias sink (ibcmp) rose from 1.9 V to
    5.41 V in 0.3 ns at the enable edge, 0.95 V above vr1, and put 5.41 V across
-   the bias block's xsinkcmp (open-lead bench, typ, 42.41 us). Cause: with cal
+   the bias block's xsinkcmp (open-electrode bench, typ, 42.41 us). Cause: with cal
    low nothing held that node, since the comparator's switch to it and the
    sink were both off, and the sink's gate edge kicked it. Fix: an off switch
    (0.42/0.5 on calb) holds it at vss with cal low, as the comparator's other
@@ -604,17 +604,17 @@ Rail tolerance of 0.3 V
    middle tier widens by both errors, and the hold plate dips below vr1 when a
    fast WE fall pulls g3 down through the hold capacitor. Fix: the hold
    plate's pull-down xhpn is 16 um wide (it was 2 um), and the datasheet
-   requires 0.1 V on each rail, which the open-lead bench runs as row
+   requires 0.1 V on each rail, which the open-electrode bench runs as row
    rail_tolerance (vr1 0.1 V low, vr2 and vret 0.1 V high, every corner at
    0 C).
-   The open-lead bench so gives 5.413, 5.408 and 5.426 V at typ, slow and
+   The open-electrode bench so gives 5.413, 5.408 and 5.426 V at typ, slow and
    fast, each at 0 C, on the source stack's low gate clamp (extracted stacks).
 
 n-well junctions forward-biased, reported without a row
    The probes now report the n-well and deep n-well junctions to the
    substrate. Two go forward. The comparator's tail well goes 0.16 to 0.21 V
    below vss at the calibration start, when cal turns the tail source on while
-   the sink pulls x and the sensed input down within nanoseconds (open-lead
+   the sink pulls x and the sensed input down within nanoseconds (open-electrode
    bench, every corner). The source mirror's gate well goes 0.67 V below vss at
    the end of the power-down ramp (stress bench, slow, 960 us). Neither is
    judged by a row, and both are left as they are: the first carries
@@ -670,7 +670,7 @@ Substrate label on an isolated piece
    0.067 LSB and sigma from 0.025 to 0.027 LSB.
 
 Channel runs twice as long with the stacks extracted
-   Seen: an open-lead run at typ took 480 s of CPU with the three stacks
+   Seen: an open-electrode run at typ took 480 s of CPU with the three stacks
    extracted and 230 s with their schematics, and 237 s with only the short
    extracted (folder run). Cause: the source's and the sink's divider resistors
    were drawn as 67 and 92 short units joined by metal, and every joint became a
@@ -680,76 +680,82 @@ Channel runs twice as long with the stacks extracted
    were from the start. The extracted source stack now has 5 resistors and 3
    resistor nodes (it had 67 and 65), the sink 5 and 1 (92 and 88). In
    the CI run of commit 9d70611 a stress run took 735 to 927 s and an
-   open-lead run 309 to 357 s, eight runs at once.
+   open-electrode run 309 to 357 s, eight runs at once.
 
-CI over its 30 minutes
-   Seen: CI on commit 8e7efaa took 2,376 s. A stim mismatch sample took
-   189 s of CPU, 124 s of it in the first 45 us, up to the end of calibration
-   (2,916 of its 4,223 time points), and a stress run at fast took 910 to
-   924 s (folder runs, typ sample 1 and fast at 13.4 V, eight runs at once).
-   Cause: with any XSPICE A device in the circuit ngspice lowers the
-   truncation-error tolerance trtol from 7 to 1 for the whole circuit, and
-   each logic edge in calibration then took steps of a tenth of a picosecond.
-   Fix: the stim and cal benches, whose figures are charges, currents, times
-   and trim decisions, set xtrtol=7, the analog default. The sample then took
-   92 s and 1,868 points, and its charge mismatch moved from 0.0417 to
-   0.0468 %, its residual from 0.045 to 0.138 mV, and its trim code and
-   calibration time not at all; at typ the nominal run gives 0.0097 %
-   (0.0154 % before), 253.5 uA of overhead and 494.92 uA full scale in 159 s
-   (signoff sim), and slow and fast meet every row. The stress and open-lead
-   benches keep trtol at 1, because their figures are peaks: with xtrtol=7 the
-   stress bench at fast and 0 C gave 171 mV over the logic supply on the DAC's
-   xbufp1 (188 mV at a 0.1 us maximum step) against 8.6 mV with trtol at 1,
-   and at fast and 85 C it stopped with a time step too small at 932 us; with
-   xtrtol=3 at fast and 85 C it gave 12.29 V on the source's xmp3 (folder
-   runs). The inl bench, whose 40 operating points each failed a plain Newton
-   start before gmin stepping, now starts them at gmin stepping: a sample took
-   25 s instead of 39 s with the same currents at every code and trim step
-   but the 96 pA at code 0, which moved by 0.03 pA (folder run). In the
-   stress bench the first 200 us, with its three calibrations, held 6,015 of
-   15,079 time points (folder runs stopped at 200, 480, 720 and 980 us, on
-   the design before the stacks were drawn), and the bench no longer runs a
-   normal calibration between the second railed one and the full-scale
-   cycle, which now runs on the trim that the railed one leaves; the
-   calibration that starts with WE near vh stays. signoff_all also starts the drawn blocks'
-   configurations only when the channel's spec group has ended, so that they
-   run beside its faults. CI on commit 9d70611 took 1,744 s (spec group
-   1,400 s, faults 312 s, 11,499 s of CPU), against 2,068 s on commit
-   9ad0960, which had folder runs beside it, and 2,376 s on commit 8e7efaa.
+CI over 30 minutes with the stacks extracted
+   Seen: CI on commit 8e7efaa took 2,376 s. A stim mismatch sample took 189 s
+   of CPU, 124 s of it in the first 45 us, up to the end of calibration (2,916
+   of its 4,223 time points), and a stress run at fast took 910 to 924 s
+   (folder runs, eight at once: typ sample 1 of the stim deck of commit
+   8e7efaa, and the stress deck of commit 9ad0960 at fast and 13.4 V). Cause:
+   with any XSPICE A device in the circuit ngspice lowers the truncation-error
+   tolerance trtol from 7 to 1 for the whole circuit, and each logic edge in
+   calibration then took steps of a tenth of a picosecond. Fix: the stim and
+   cal benches, whose figures are charges, currents, times and trim decisions,
+   set xtrtol=7, the analog default. The sample then took 92 s and 1,868
+   points, and its charge mismatch moved from 0.0417 to 0.0468 %, its residual
+   from 0.045 to 0.138 mV, and its trim code and calibration time not at all;
+   at typ the nominal run gives 0.0097 % (0.0154 % before), 253.5 uA of
+   overhead and 494.92 uA full scale in 159 s (signoff sim on the benches of
+   commit 9ad0960), and slow and fast meet every row. The stress and
+   open-electrode benches keep trtol at 1, because their figures are peaks:
+   with xtrtol=7 the stress bench at fast and 0 C gave 171 mV over the logic
+   supply on the DAC's xbufp1 (188 mV at a 0.1 us maximum step) against 8.6 mV
+   with trtol at 1, and at fast and 85 C it stopped with a time step too small
+   at 932 us; with xtrtol=3 at fast and 85 C it gave 12.29 V on the source's
+   xmp3 (folder runs of the stress deck of commit 9ad0960 with xtrtol set).
+   The inl bench, whose 40 operating points each failed a plain Newton start
+   before gmin stepping, now starts them at gmin stepping: a sample took 25 s
+   instead of 39 s with the same currents at every code and trim step but the
+   96 pA at code 0, which moved by 0.03 pA (folder run of sample 1 of the inl
+   deck of the CI run of commit 9ad0960). In the stress bench the first 200
+   us, with its three calibrations, held 6,015 of 15,079 time points (folder
+   runs stopped at 200, 480, 720 and 980 us, on a stress deck left from a run
+   before the stacks were drawn, whose commit was not recorded), and the bench
+   no longer runs a normal calibration between the second railed one and the
+   full-scale cycle, which now runs on the trim that the railed one leaves;
+   the calibration that starts with WE near vh stays. signoff_all also starts
+   the drawn blocks' configurations only when the channel's spec group has
+   ended, so that they run beside its faults. CI on commit 9d70611 took 1,744
+   s (spec group 1,400 s, faults 312 s, 11,499 s of CPU), against 2,068 s on
+   commit 9ad0960, which had folder runs beside it, and 2,376 s on commit
+   8e7efaa.
 
 Compliance run stopped at fast
-   Seen: in the CI runs of commits 8e7efaa and 9ad0960 the compliance bench
-   at fast stopped at 3.25 us with a time step too small at the sink's mn3
-   p-well junction (xwellmn3), so compliance had no value at fast. Cause: the
-   bench stands in for the logic and raised bias_en, the code and the trim
-   with the supply ramp, against the datasheet's power-up order, which
-   raises enable after the supplies; the current path then came up while
-   the rails ramped. Fix: the bench raises those inputs from 7 to 8 us, after
-   the 5 us ramp, as the stim bench raises enable at 8 us; the run at fast
-   then finishes (folder run). Enable high during the supply ramp is not
-   simulated.
+   Seen: in the CI runs of commits 8e7efaa and 9ad0960 the compliance bench at
+   fast stopped at 3.25 us with a time step too small at the sink's mn3 p-well
+   junction (xwellmn3), so compliance had no value at fast. Cause: the bench
+   stands in for the logic and raised bias_en, the code and the trim with the
+   supply ramp, against the datasheet's power-up order, which raises enable
+   after the supplies; the current path then came up while the rails ramped.
+   Fix: the bench raises those inputs from 7 to 8 us, after the 5 us ramp, as
+   the stim bench raises enable at 8 us; the run at fast then finishes (folder
+   run of the compliance deck of the CI run of commit 9ad0960, inputs moved),
+   and compliance at fast is 0.0609 % in the CI run of commit 9d70611. Enable
+   high during the supply ramp is not simulated.
 
 Calibration run void at slow
-   Seen: in the CI run of commit 8e7efaa the cal bench at slow printed
-   "Error: 3.81897e+169, 2 out of range for ^" in the short's extracted
-   divider resistor (x55) while it found its operating point, so signoff
-   voided the run, cal_decisions had no value at slow, and the planted
-   comparator fault could not be judged; the same deck without the settings
-   that signoff gives ngspice (among them the hsa compatibility mode) showed
-   no error (folder run). Cause: from all-zero supplies the plain Newton start took an
-   iterate with a huge voltage across a res_xhigh_po body, whose voltage
-   coefficient squares it; gmin stepping then found the right point, every
-   node within 1.1 V of ground (iref's diode). Fix: the benches that power up
-   from zero supplies start the operating point at gmin stepping (option
-   noopiter). An operating point of the slow cal deck with it ends at the
-   same node voltages with no error (folder run), and the whole cal bench at
-   slow is met: no wrong decision, the least drift 128.6 mV (signoff sim).
+   Seen: in the CI run of commit 8e7efaa the cal bench at slow printed "Error:
+   3.81897e+169, 2 out of range for ^" in the short's extracted divider
+   resistor (x55) while it found its operating point, so signoff voided the
+   run, cal_decisions had no value at slow, and the planted comparator fault
+   could not be judged; the same deck without the settings that signoff gives
+   ngspice (among them the hsa compatibility mode) showed no error (folder run
+   of the slow cal deck of commit 8e7efaa). Cause: from all-zero supplies the
+   plain Newton start took an iterate with a huge voltage across a
+   res_xhigh_po body, whose voltage coefficient squares it; gmin stepping then
+   found the right point, every node within 1.1 V of ground (iref's diode).
+   Fix: the benches that power up from zero supplies start the operating point
+   at gmin stepping (option noopiter). An operating point of the same deck
+   with it ends at the same node voltages with no error (folder run), and the
+   whole cal bench at slow is met: no wrong decision, the least drift 128.6 mV
+   (signoff sim on the benches of commit 9ad0960).
 
 Short's p-well forward after a fast WE rise, open
    Seen: the short's ms3 p-well pw3 goes 0.12 V forward to its deep n-well at
    typ and 0.175 V at fast and 85 C (stress bench, 819.9 us), and 0.133 V
-   with the lead open at fast (open-lead bench), against the 0.1 V of rows
-   well_forward and open_lead_wells. Cause: an anodic phase lifts the open WE
+   with the electrode open at fast (open-electrode bench), against the 0.1 V of rows
+   well_forward and open_electrode_wells. Cause: an anodic phase lifts the open WE
    from 2.4 V to vh within nanoseconds, the short's g3, coupled about 15 %
    above its DC third, jumps to 9.43 V, and n2, which pw3 follows while WE is
    high, climbs to 9.05 V, 0.12 V over vr2, and stays there while g3 relaxes

@@ -249,20 +249,20 @@ with the former block runner in the first cut of the block).
        is 5.3281 V (slow, 13.4 V) on the short's xms3, over 693 5 V and 30
        1.8 V transistors, 62 MIM capacitors, 9 resistors, 16 p-well and 34
        n-well junctions.
-     - rows peak_stress, peak_stress_cold, open_lead_stress, rail_tolerance;
+     - rows peak_stress, peak_stress_cold, open_electrode_stress, rail_tolerance;
        test_stress_probes
    * - D2
      - The stress and stim benches took peaks at a 0.4 us maximum step with
        the trapezoidal rule, which rang on the 1.8 V DAC buffers (2.06 V at
        fast), and no row judged the 1.8 V devices.
      - minor
-     - The stress and open-lead benches integrate with gear. A new row judges
+     - The stress and open-electrode benches integrate with gear. A new row judges
        the 1.8 V devices' peak above the corner's vdd, at most 50 mV.
        In the CI run of commit 9d70611 the 1.8 V devices rise at most
        18.2 mV above the corner's vdd in the stress bench (slow), and
-       13.6 mV at 0 C (typ). The stress and open-lead benches keep the trtol
+       13.6 mV at 0 C (typ). The stress and open-electrode benches keep the trtol
        of 1 that XSPICE sets, because at 7 the 1.8 V peak read 0.16 V high
-       (design notes, CI over its 30 minutes).
+       (design notes, CI over 30 minutes with the stacks extracted).
      - rows thin_overshoot, thin_overshoot_cold; dac_array row
        thin_overshoot (14.6 to 19.2 mV with every bit switching both ways)
    * - D3
@@ -273,12 +273,12 @@ with the former block runner in the first cut of the block).
      - The sink's divider is a third, so g3 meets vr2 as WE meets vh and the
        follower mn3 holds n2 below its deep n-well. In the CI run of commit
        9d70611 the sink's junctions set well_forward_v in no stress or
-       open-lead run; the largest p-well forward bias is the short's pw3
+       open-electrode run; the largest p-well forward bias is the short's pw3
        (0.120 V at typ, 0.175 V at fast, left open in signoff/pending) or
        the source level shifter's pw2b (0.082 to 0.094 V), and the sink's
        divider meets its fast-edge rows at 101.9 to 108.8 % of its DC
        ratio.
-     - rows well_forward, well_forward_cold, open_lead_wells; stack_sink
+     - rows well_forward, well_forward_cold, open_electrode_wells; stack_sink
        rows fall_ratio and rise_ratio
    * - D4
      - The datasheet let each rail sit 0.3 V off, and at fast, 13.4 V and 0 C
@@ -287,7 +287,7 @@ with the former block runner in the first cut of the block).
      - serious
      - The datasheet requires 0.1 V. The short's hold-plate pull-down is
        8 times wider, so the plate stays near vr1 on a fast WE fall. The
-       open-lead bench runs with vr1 0.1 V low and vr2 and vret 0.1 V high, at
+       open-electrode bench runs with vr1 0.1 V low and vr2 and vret 0.1 V high, at
        0 C on every corner. In the CI run of commit 9d70611 it gives
        5.4129 V (typ), 5.4081 V (slow) and 5.4260 V (fast), on the source's
        xclamplo at typ and fast and the source level shifter's xdna at
@@ -301,11 +301,11 @@ with the former block runner in the first cut of the block).
        short's dividers, which keeps each WE-end device's source close
        behind WE. A new bench runs a lone anodic and a lone cathodic phase
        into 1 GOhm after calibration. In the CI run of commit 9d70611 every
-       open-lead run finishes, peak_v is 5.2307 V (typ), 5.3251 V (slow)
+       open-electrode run finishes, peak_v is 5.2307 V (typ), 5.3251 V (slow)
        and 5.1795 V (fast), and the largest p-well forward bias is 0.030 V
        (typ), 0.014 V (slow) and 0.133 V (fast, the short's pw3, left open
        in signoff/pending).
-     - rows open_lead_stress, open_lead_wells, and rail_tolerance at 0 C
+     - rows open_electrode_stress, open_electrode_wells, and rail_tolerance at 0 C
    * - D6
      - Magic printed 26 CIF errors (layer HVI) when it wrote the sink
        mirror's GDS.

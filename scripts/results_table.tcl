@@ -463,11 +463,11 @@ proc rows_of {config tables values corners} {
     return $rows
 }
 
-# Stress figures printed beside peak_v in each stress and open-lead run's log
+# Stress figures printed beside peak_v in each stress and open-electrode run's log
 proc stress_rows {results config values} {
     set rows {}
     foreach spec [dict get $config specs] {
-        if {![regexp {^(stress|open_lead)\.peak_v$} [dict get $spec figure] -> bench]} {
+        if {![regexp {^(stress|open_electrode)\.peak_v$} [dict get $spec figure] -> bench]} {
             continue
         }
         set row_name [dict get $spec name]

@@ -98,7 +98,9 @@ proc device_class {model} {
         {^sky130_fd_pr__[np]fet_g5v0d10v5$}                 {return {thick 4}}
         {^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$}          {return {thin 4}}
         {^sky130_fd_pr__cap_mim_m3_[12]$}                   {return {mim 2}}
-        {^sky130_fd_pr__res_(x?high_po(_[0-9p]+)?|generic_(po|l1|m[1-5]))$} {return {resistor 2}}
+        {^sky130_fd_pr__res_xhigh_po(_[0-9p]+)?$}          {return {resistor 2}}
+        {^sky130_fd_pr__res_high_po(_[0-9p]+)?$}           {return {resistor 2}}
+        {^sky130_fd_pr__res_generic_(po|l1|m[1-5])$}       {return {resistor 2}}
         {^sky130_fd_pr__model__parasitic__diode_pw2dn$}     {return {pwell 2}}
         {^sky130_fd_pr__model__parasitic__diode_ps2dn$}     {return {nwell 2}}
     }

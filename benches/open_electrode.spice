@@ -1,4 +1,4 @@
-* Open lead bench: lone phases into a broken lead
+* Open electrode bench: lone phases into a broken electrode wire
 
 .include $ROOT/spice/logic.spice
 .include $ROOT/spice/channel.spice
@@ -35,7 +35,7 @@ rcode2 code_s code2 1k
 rcode1 code_s code1 1k
 rcode0 code_s code0 1k
 
-* Lead connected once calibration is over. Each lone phase drives WE to a
+* Electrode connected once calibration is over. Each lone phase drives WE to a
 * rail, and the short closes on it 40 clocks after the phase ends.
 velectrode electrode_on 0 pwl(0 0 78u 0 78.1u 1)
 
@@ -48,7 +48,8 @@ velectrode electrode_on 0 pwl(0 0 78u 0 78.1u 1)
 .control
 set num_threads=1
 * trtol stays at the 1 that XSPICE sets: at 7 a 1.8 V peak read 0.16 V high,
-* at 3 a 5 V peak read 12.29 V (design notes, CI over its 30 minutes)
+* at 3 a 5 V peak read 12.29 V (design notes, CI over 30 minutes with the
+* stacks extracted)
 tran 0.1u 250u 0 0.1u
 .endc
 

@@ -28,7 +28,7 @@ In the CI run of commit 9d70611 (2026-12-21, 29 minutes on 8 cores),
 three output stacks, and SIGNOFF OPEN for the channel: every row of the
 specification is met, and two of the project's own rows stand open in
 signoff/pending with their reasons (the short's p-well junction goes up to
-0.175 V forward, against 0.1 V, after a fast WE rise into an open lead). The
+0.175 V forward, against 0.1 V, after a fast WE rise into an open electrode). The
 table gives the worst figure over the three corners, or over 20 mismatch
 samples at typ where it says so. The channel's figures come from the
 schematic with the DAC array, the sink mirror and the three output stacks
@@ -44,9 +44,9 @@ corner.
 | calibration time | 30.9 us | 50 us |
 | compliance, 5 kOhm against 1 kOhm | 0.061 % | 3 % |
 | peak stress at 13.4 V, and at 13.4 V and 0 C | 5.33 V, 5.30 V | 5.5 V |
-| peak stress, open lead, and with the rails 0.1 V off at 0 C | 5.33 V, 5.43 V | 5.5 V |
+| peak stress, open electrode, and with the rails 0.1 V off at 0 C | 5.33 V, 5.43 V | 5.5 V |
 | 1.8 V devices above the logic supply | 18.2 mV | 50 mV |
-| p-well forward bias, and with the lead open (open items) | 0.175 V, 0.133 V | 0.1 V |
+| p-well forward bias, and with the electrode open (open items) | 0.175 V, 0.133 V | 0.1 V |
 | output INL, 20 samples | 0.19 LSB | 0.5 LSB |
 | supply current beyond the load, typ | 253.5 uA | 300 uA |
 | full-scale current | 494.7 to 495.1 uA | 471.2 to 520.8 uA |
@@ -67,7 +67,7 @@ You need the tools listed under Tools. From the project's root:
 
 `make sim BENCH=stress CORNER=fast` runs another bench at another corner,
 once for each condition that the bench's rows name: the stress bench at fast
-runs at 13.4 V and again at 13.4 V and 0 C, and the open-lead bench also with
+runs at 13.4 V and again at 13.4 V and 0 C, and the open-electrode bench also with
 the rails off by their tolerance.
 `make block BENCH=NAME_tb CORNER=typ` runs the block testbench
 benches/blocks/NAME_tb.spice outside the sign-off. `make help` lists every
