@@ -608,7 +608,9 @@ Rail tolerance of 0.3 V
    rail_tolerance (vr1 0.1 V low, vr2 and vret 0.1 V high, every corner at
    0 C).
    The open-electrode bench so gives 5.413, 5.408 and 5.426 V at typ, slow and
-   fast, each at 0 C, on the source stack's low gate clamp (extracted stacks).
+   fast, each at 0 C, on the source stack's low gate clamp at typ and fast
+   and the source level shifter's xdna at slow (CI run of commit 9d70611,
+   schematic with the drawn blocks extracted).
 
 n-well junctions forward-biased, reported without a row
    The probes now report the n-well and deep n-well junctions to the

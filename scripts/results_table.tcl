@@ -700,7 +700,7 @@ if {[catch {
     lappend schematic_rows [list total {*}[lmap total $totals {format %.0f $total}]]
     set area_body "$signature The blocks not yet drawn are summed from their schematics in spice/."
     if {[llength $well_cells]} {
-        append area_body " [join $well_cells {, }] hold only the drawn stacks' well junctions and have no area of their own."
+        append area_body " [join $well_cells {, }] hold only well junctions, which have no area of their own."
     }
     append area_body "\n\n"
     if {[llength $drawn_rows]} {

@@ -84,7 +84,7 @@ check "mirror_case gate, MIM and resistor area" {[lrange [row $text mirror_case]
 check "switch_case gate area counts m" {[lrange [row $text switch_case] 1 3] eq {4 0 0}}
 check "area total" {[lrange [row $text total] 1 3] eq {15 100 35}}
 check "wells_case has no area row" {![llength [row $text wells_case]]}
-check "wells_case named as junctions alone" {[string first "wells_case hold only the drawn stacks' well junctions" $text] >= 0}
+check "wells_case named as junctions alone" {[string first "wells_case hold only well junctions" $text] >= 0}
 check "drawn blocks not summed from the schematic" {[row $text dac_array] eq ""}
 
 # Stress figures beside peak_v

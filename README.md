@@ -23,7 +23,7 @@ source, the curves and the area.
 
 ## Results
 
-In the CI run of commit 9d70611 (2026-12-21, 29 minutes on 8 cores),
+In the CI run of commit 13a9e84 (2026-12-22, 27 minutes on 8 cores),
 `signoff run` ended SIGNOFF PASS for the DAC array, the sink mirror and the
 three output stacks, and SIGNOFF OPEN for the channel: every row of the
 specification is met, and two of the project's own rows stand open in
