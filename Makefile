@@ -12,6 +12,11 @@ PROBED := $(patsubst benches/blocks/%.spice,build/blocks/%.probes.spice,\
 	$(shell grep -l 'build/blocks/.*probes.spice' benches/blocks/*.spice))
 CELLS  := $(filter-out spice/channel.spice spice/logic.spice,$(wildcard spice/*.spice))
 
+# drawn blocks, probed in their extracted netlists as the channel simulates them
+DRAWN     := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+SIMULATED := $(filter-out $(DRAWN:%=spice/%.spice),$(CELLS)) $(EXTRACTED)
+
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -24,7 +29,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 all: build
 
 help:
-	@echo "make build    the default (also make, make all): the logic compiled for the co-simulation, and the stress probes"
+	@echo "make build    the default (also make, make all): the logic compiled for the co-simulation, and the stress probes on the drawn blocks' extracted netlists"
 	@echo "make pdk      check that PDK_ROOT (now $(PDK_ROOT)) holds sky130A"
 	@echo "make sim      one bench at one corner through signoff sim (BENCH=$(BENCH) CORNER=$(CORNER) SAMPLES=$(SAMPLES)),"
 	@echo "              BENCH=stim|stress|open_electrode|compliance|inl|cal|settling|preamp|model, CORNER=typ|slow|fast;"
@@ -53,9 +58,14 @@ $(COSIM): $(RTL) rtl/stim_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
-$(PROBES): scripts/stress_probes.tcl spice/channel.spice spice/logic.spice $(CELLS)
+$(PROBES): scripts/stress_probes.tcl spice/channel.spice spice/logic.spice $(SIMULATED)
 	@mkdir -p $(dir $@)
-	tclsh scripts/stress_probes.tcl -logic vlogic $@ channel xchannel spice/channel.spice spice/logic.spice $(CELLS)
+	tclsh scripts/stress_probes.tcl -logic vlogic $@ channel xchannel spice/channel.spice spice/logic.spice $(SIMULATED)
+
+# Extracted netlists of the drawn blocks, after signoff's LVS match
+$(EXTRACTED): build/extracted/%.spice: build/layout/%.gds spice/%.spice
+	signoff extract signoff/stimulator.toml $*
+	@test -s $@ || { echo "extract: no $@"; exit 1; }
 
 # The kit, which every simulation and layout needs
 pdk:
@@ -128,21 +138,21 @@ PLOT_RUN   = make plots at commit $(shell git rev-parse --short HEAD), $(shell d
 STIM_DATA  := build/signoff/stimulator.sim.stim/spec/stim/typ/stim.dat
 INL_RUN    := build/signoff/stimulator.sim.inl/spec/inl/typ
 SWEEP_RUN  := build/signoff/plots.sim.compliance_sweep/spec/compliance_sweep/slow
-EXTRACTED  := schematic with the drawn blocks extracted
+PLOT_VIEW  := schematic with the drawn blocks extracted
 
 plots: layout
 	$(MAKE) sim BENCH=stim CORNER=typ SAMPLES=0
 	$(MAKE) sim BENCH=inl CORNER=typ SAMPLES=0
 	@echo "plots: compliance sweep at slow through signoff sim, about a minute"
 	signoff sim benches/plots.toml compliance_sweep --corner slow --samples 0
-	gnuplot -e "data='$(STIM_DATA)'; out='doc/plots/stim_typ.png'; label='stim bench, typ, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_stim.gp
-	gnuplot -e "data='$(INL_RUN)/inl.dat'; out='doc/plots/inl_typ.png'; label='inl bench, typ, nominal matching, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_inl.gp
+	gnuplot -e "data='$(STIM_DATA)'; out='doc/plots/stim_typ.png'; label='stim bench, typ, $(PLOT_VIEW)'; run='$(PLOT_RUN)'" scripts/plot_stim.gp
+	gnuplot -e "data='$(INL_RUN)/inl.dat'; out='doc/plots/inl_typ.png'; label='inl bench, typ, nominal matching, $(PLOT_VIEW)'; run='$(PLOT_RUN)'" scripts/plot_inl.gp
 	@mkdir -p build/plots
 	awk '/^half_step_pct = / {print "half", 0.125, $$3} /^trim_step[0-5]_pct = / {bit = substr($$1, 10, 1); print "t" bit, 0.25 * 2 ^ bit, $$3}' \
 	    $(INL_RUN)/post.log > build/plots/trim_steps.dat
-	gnuplot -e "data='build/plots/trim_steps.dat'; out='doc/plots/trim_typ.png'; label='inl bench trim steps at code 31, typ, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_trim.gp
+	gnuplot -e "data='build/plots/trim_steps.dat'; out='doc/plots/trim_typ.png'; label='inl bench trim steps at code 31, typ, $(PLOT_VIEW)'; run='$(PLOT_RUN)'" scripts/plot_trim.gp
 	gnuplot -e "source='$(SWEEP_RUN)/source.dat'; sink='$(SWEEP_RUN)/sink.dat'; out='doc/plots/compliance_slow.png'; \
-	    label='compliance sweep, slow, trim at mid-code, $(EXTRACTED)'; run='$(PLOT_RUN)'" scripts/plot_compliance.gp
+	    label='compliance sweep, slow, trim at mid-code, $(PLOT_VIEW)'; run='$(PLOT_RUN)'" scripts/plot_compliance.gp
 	$(MAKE) layout-plots
 
 layout-plots: layout

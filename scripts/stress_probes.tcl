@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Stress probes for every transistor of a circuit
+# Stress probes for every kit device of a circuit
 
 proc fail {message} {
     puts stderr "stress_probes: $message"
@@ -53,6 +53,9 @@ proc read_subcircuits {paths} {
                         error "$path: .subckt [lindex $words 1] inside $current"
                     }
                     set current [lindex $words 1]
+                    if {[info exists ports_of($current)]} {
+                        error "$path: subcircuit $current is defined twice"
+                    }
                     set ports_of($current) {}
                     set lines_of($current) {}
                     foreach word [lrange $words 2 end] {
@@ -201,7 +204,9 @@ if {[llength $argv] < 4} {
   of the p-well junctions (well_forward_v, pwell_reverse_max) and of the n-well
   junctions to the substrate (nwell_forward_v, nwell_reverse_max), for subcircuit TOP of the FILEs, instantiated
   in the bench as PATH, or for the bench's own top level when TOP is -. The
-  bench must name each of TOP's port nets as the port, ground included."
+  bench must name each of TOP's port nets as the port, ground included. Give
+  each drawn block as the extracted netlist that the bench simulates, so that
+  every drawn device and every node between them is probed."
 }
 lassign $argv out top path
 set files [lrange $argv 3 end]

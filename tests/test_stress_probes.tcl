@@ -7,7 +7,8 @@ set work [file join $root build tests stress]
 file mkdir $work
 file copy -force [file join $cases stress_tiny.spice] [file join $cases stress_tiny_tb.spice] \
     [file join $cases stress_deck_tb.spice] [file join $cases stress_passives.spice] \
-    [file join $cases stress_passives_tb.spice] $work
+    [file join $cases stress_passives_tb.spice] [file join $cases stress_extracted.spice] \
+    [file join $cases stress_extracted_tb.spice] $work
 set generator [file join $root scripts stress_probes.tcl]
 
 # Simulate a bench with its .param line replaced; return status, figures and output
@@ -91,6 +92,29 @@ check "1.8 V peak under the logic supply gives 0" {[near $figures thin_over_mv 0
 check "p-well forward 0.3 V" {[near $figures well_forward_v 0.3 0.001]}
 check "n-well not forward" {[near $figures nwell_forward_v 0 0.001]}
 check "n-well reverse 2.8 V" {[near $figures nwell_reverse_max 2.8 0.001]}
+
+# A drawn leg of two snakes whose joint lags its ends, each snake the worse in
+# one run: the probes read each snake, not the leg's ends
+proc run_extracted {start step bottom} {
+    global work generator
+    exec tclsh $generator [file join $work probes.spice] leg xleg [file join $work stress_extracted.spice]
+    return [simulate stress_extracted_tb.spice "start=$start step=$step bottom=$bottom"]
+}
+
+lassign [run_extracted 1.0 6 2.0] status figures output
+check "extracted bench runs" {$status == 0}
+check "top snake 5 V, above the leg's 4 V" {[near $figures peak_v 5.0 0.01]}
+check "found on the top snake" {[string match "*5 V device at xleg.x0 ends*" $output]}
+check "counts both snakes" {[string match "*1 5 V transistors, 0 1.8 V transistors, 0 MIM capacitors, 2 resistors*" $output]}
+
+lassign [run_extracted 1.0 0.5 5.8] status figures output
+check "bottom snake 4.8 V" {[near $figures peak_v 4.8 0.01]}
+check "found on the bottom snake" {[string match "*5 V device at xleg.x1 ends*" $output]}
+
+# A subcircuit given twice, as a schematic and its extracted netlist, must fail
+set status [catch {exec tclsh $generator [file join $work probes.spice] leg xleg \
+    [file join $work stress_extracted.spice] [file join $work stress_extracted.spice]} output]
+check "subcircuit given twice fails" {$status != 0 && [string match "*defined twice*" $output]}
 
 # A kit device with no stress rule must fail
 set unknown [file join $work unknown.spice]

@@ -12,6 +12,7 @@ comment, so this list says which of them are generated and by what.
 | model_*.dat, model_*.log | make_model_cases.tcl (generated) | synthetic block operating points, calibration node waveforms, transistor cycles, model outputs and model records with known gains, capacitance, charges, trims and ranges |
 | stress_tiny.spice, stress_tiny_tb.spice, stress_deck_tb.spice | written by hand | a two-level circuit and its benches for the stress probe tests |
 | stress_passives.spice, stress_passives_tb.spice | written by hand | a MIM capacitor, a poly resistor and both well junctions, with a bench whose levels make each the worst in turn |
+| stress_extracted.spice, stress_extracted_tb.spice | written by hand | a flat divider leg in the form Magic extracts it, two resistor snakes in series with a joint on an unnamed net that lags its ends, with a bench that makes each snake the worst in turn |
 | results/run/ | copied from the CI run of commit 998d83c (2026-12-21), rows cut | the sign-off tables of nine channel rows and of the sink mirror, and the figure lines of three stress logs, rewritten by hand into the stress probes' present figure names (well_forward_v for the old least reverse bias); the two report.json files are written by hand with the verdict and area of that run |
 | results/project/ | written by hand | a few rows of the real configurations, three schematic cells of known device area (11, 100 and 35 um2, 4 um2, and 81 um2 of gate), and a cell of well junctions alone |
 | results/order/ | written by hand | tables whose worst value lies first at one corner and last at another, for upper, lower and two-sided limits |
