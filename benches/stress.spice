@@ -77,6 +77,6 @@ set num_threads=1
 tran 0.4u 980u 0 0.4u
 .endc
 
-* stress on every kit device of the channel
+* stress on every kit device, drawn blocks extracted
 .include $ROOT/build/stress/probes.spice
 .end

@@ -7,8 +7,8 @@ failure, one after it the state after that fix, on the design of its time.
 Figures are from the schematic unless they say that they come from an
 extracted layout (the DAC array, the sink mirror and, from the section on
 stress coverage on, the three output stacks are drawn, and the channel
-benches simulate their extracted netlists). The runs were made on 2026-12-20
-and 2026-12-21, in these ways, and each figure names its testbench or bench
+benches simulate their extracted netlists). The runs were made from
+2026-12-20 to 2026-12-22, in these ways, and each figure names its testbench or bench
 and its corner:
 
 - a block testbench NAME_tb, run by the project's former block runner
@@ -782,6 +782,46 @@ Short's p-well forward after a fast WE rise, open
    0.18 V the junction carries picoamperes. A fix would hold n2, not g3, at
    vr2 with a clamp that no terminal of reaches more than 5.5 V from n2 over
    its 0 to 9 V range, which needs a bias that follows WE.
+
+Drawn divider snakes over 5.5 V at every calibration start
+   Seen: the stress probes were written from the schematics, where each
+   divider leg of an output stack is one resistor, so inside the extracted
+   stacks they never read the joint between two drawn snakes. Walking the
+   extracted netlists instead, the WE-end snake of the short's charge-return
+   leg (xrcmwe) took 9.42 V in the stress bench at fast and 10.29 V at slow,
+   and 7.34 V with the electrode open at fast (folder runs of the channel
+   decks of commit e496a4d with the new probes). Cause: each leg is drawn as two or
+   three snakes in series, and the snakes' own capacitance holds each joint
+   (0.31 pF for a 2233 um snake, 0.19 pF for 1350 um) for microseconds, while
+   WE slews the supply in about 40 ns at a calibration start or into an open
+   electrode. The WE-end snake so carries nearly the whole edge. Fix: a MIM
+   capacitor from WE to each lagging joint carries it along a share of every
+   WE edge (short xjwe 10 x 10 um and xjcm 15 x 15 um, sink xjwe 11 x 11 um,
+   source xjwe1 11.5 x 11.5 um and xjwe2 7.7 x 7.7 um).
+   The joints then pull g3 towards WE after an edge, which raises the fast
+   ratios and holds the short's g3 up for longer. With shares near 0.5 and
+   the coupling as it was, the short's p-well went 0.210 V forward at fast,
+   0.180 V at fast and 0 C and 0.198 V with the electrode open, and the sink's
+   and the source's fall_ratio at fast read 110.46 % and 105.3 % (folder runs
+   on extracted netlists edited by hand). Trim capacitors from g3 to vret
+   (sink 4.5 x 4.5 um, source 5.2 x 5.2 um) take those ratios back. The
+   short has 13 coupling and 22 hold units and a trim of 2.5 x 2.5 um from
+   WE to g3, which its slow rise_ratio needs (108.75 % without it). The
+   short's p-well then went 0.191 V forward at fast, 0.138 V at typ and
+   0.105 V at fast and 0 C with xjwe at 12.5 um (a share of 0.5), 0.180,
+   0.110 and 0.074 V at 11 um, and 0.172, 0.092 and 0.054 V at 10 um (share
+   0.4), which is built (folder runs of the stress decks, drawn layout with
+   the extracted xjwe edited). With the drawn 10 um the stress bench gives
+   peak_v 5.339, 5.369 and 5.287 V at typ, slow and fast, on the gsb-end snake
+   of the short's xrcmgs, the open-electrode bench 5.206, 5.327 and 5.159 V,
+   and rail_tolerance 5.377, 5.407 and 5.396 V. The short's p-well goes
+   0.171 V forward at fast (0.175 V before), 0.090 V at typ (0.120 V) and
+   0.101 V with the electrode open at fast (0.133 V), and the largest forward
+   bias at fast and 0 C is the sink's mn3 well at 0.095 V (signoff sim of
+   the channel benches at typ, slow and fast, 2026-12-22, on the design that
+   this entry describes). In the folder runs at 10 um no WE-end snake of the
+   three stacks passed 5.0 V. A scratch run with the short's keepwell string ten times wider (4.2 um)
+   put its p-well at 0.0995 V at fast, which is not built.
 
 Bias, mirrors and level shifters
 --------------------------------

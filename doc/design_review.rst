@@ -8,7 +8,8 @@ The signed-off channel was reviewed again before its output stacks were drawn.
 The table keeps every finding with its failing case, its severity, the fix as
 it is now built, and the bench or run that covers it. R1 to R9 come from the
 first review, S1 to S5 from the second, C1 to C7 from the review of the
-first cut, and D1 to D6 from the review of the signed-off channel. Severity is
+first cut, D1 to D6 from the review of the signed-off channel, and D7 from
+a later review of the channel with its stacks drawn. Severity is
 as the review gave it (blocker, major, minor, or serious). The
 figures in a failing case of R1 to S5 are the review's, worked out from the
 plan and not simulated, and those of C1 to C7 were simulated on the first
@@ -313,3 +314,10 @@ with the former block runner in the first cut of the block).
      - The script flattens the cell before writing, as the DAC array's does,
        and fails on any Magic feedback.
      - make layout (run by CI before the sign-off), sink_mirror LVS and DRC
+   * - D7
+     - The drawn divider legs' WE-end snakes reached 10.3 V on fast WE edges,
+       unseen by probes written from the schematics.
+     - serious
+     - Probes read the extracted netlists, and a MIM capacitor from WE
+       carries each snake joint.
+     - rows peak_stress, open_electrode_stress

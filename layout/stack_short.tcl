@@ -374,9 +374,10 @@ if {[catch {
     puts "stack_short: [dict size $mos] transistors generated"
 
     # Divider capacitors
-    # The coupling and hold pair is built from equal units, 14 and 21 of them.
+    # The coupling and hold pair is built from equal units, 13 and 22 of them.
     set unit_side 4.9
-    foreach {key w l} [list unit $unit_side $unit_side kick 10 10 hold 16 16 comp 19 19] {
+    foreach {key w l} [list unit $unit_side $unit_side kick 10 10 hold 16 16 comp 19 19 \
+        joint_cm 15 15 joint_we 10 10 trim 2.5 2.5] {
         set made [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
         load $made
         lassign [outline] x0 y0 x1 y1
@@ -519,7 +520,7 @@ if {[catch {
     set pattern {
         {c h h c h h c}
         {h c h h h c h}
-        {c h c h c h c}
+        {c h h c h h c}
         {h c h h h c h}
         {c h h c h h c}
     }
@@ -556,7 +557,7 @@ if {[catch {
             }
         }
     }
-    if {[dict get $counts c] != 14 || [dict get $counts h] != 21} {
+    if {[dict get $counts c] != 13 || [dict get $counts h] != 22} {
         error "the capacitor pattern holds [dict get $counts c] coupling and [dict get $counts h] hold units"
     }
 
@@ -586,7 +587,7 @@ if {[catch {
     terminal caps g3 $g3_bar [expr {$gap_bottom + $g3_line}] m4
     terminal caps hp $hp_bar [expr {$gap_bottom + $hp_line}] m3
     terminal caps we $we_bar [expr {$gap_bottom + $we_line}] m4
-    puts "stack_short: 14 coupling and 21 hold units placed in common centroid"
+    puts "stack_short: 13 coupling and 22 hold units placed in common centroid"
 
     # Gate capacitors of ms2 and the charge return pair, beside the array
     set x [expr {$we_bar + 3.0}]
@@ -609,7 +610,8 @@ if {[catch {
         set x [expr {$x + $cx1 - $cx0 + 1.6}]
     }
     set caps_right $x
-    set caps_top [expr {max($gap_top + 3.5, $cap_bottom + 19 + 3.5)}]
+    # The top also leaves room for xjcm (15 um) above the gate capacitors.
+    set caps_top [expr {max($gap_top + 3.5, $cap_bottom + 19 + 1.6 + 15 + 1.5)}]
     if {[route caps $cap_channel_first 0.7] > $cap_bottom - 3.0} {
         error "the capacitor channel holds more than $cap_channel_count nets"
     }
@@ -649,6 +651,28 @@ if {[catch {
     }
     set res_right [expr {$x - $snake_pitch + $sx1}]
     set res_top [expr {$res_bottom + $sy1 - $sy0}]
+
+    # Joint and trim capacitors above the gate capacitors, wired up to the
+    # resistor channel
+    set x [expr {$we_bar + 3.0}]
+    foreach {key name topnet bottomnet} {
+        joint_cm xjcm cm_we we
+        joint_we xjwe we_g3 we
+        trim xtrim we g3
+    } {
+        set capacitor [dict get $cells cap/$key]
+        lassign [dict get $capacitor box] cx0 cy0 cx1 cy1
+        lassign [dict get $capacitor capm] kx0 ky0 kx1 ky1
+        lassign [dict get $capacitor plate] tx0 ty0 tx1 ty1
+        lassign [dict get $capacitor strip] sx0 sy0 sx1 sy1
+        set ox [expr {$x - $cx0}]
+        set oy [expr {$caps_top - 1.5 - $ky1}]
+        place cap/$key $name $ox $oy
+        terminal resistors $topnet [expr {$ox + ($tx0 + $tx1) / 2.0}] [expr {$oy + $ty1 - 0.3}] m4
+        terminal resistors $bottomnet [expr {$ox + ($sx0 + $sx1) / 2.0}] [expr {$oy + $sy1 - 0.3}] m4
+        set x [expr {$x + $cx1 - $cx0 + 1.6}]
+    }
+
     if {[route resistors $res_channel_first 0.7] > $res_bottom - 1.5} {
         error "the resistor channel holds more than $res_channel_count nets"
     }

@@ -209,6 +209,12 @@ if {[catch {
     make_device keeper sky130_fd_pr__pfet_g5v0d10v5 1.44 1.42 w 0.42 l $stack_l nf 1 guard 0
     set unit_side 10
     make_device unit_cap sky130_fd_pr__cap_mim_m3_1 11.86 10.4 w $unit_side l $unit_side
+    set joint_side 11
+    make_device joint_cap sky130_fd_pr__cap_mim_m3_1 [expr {$joint_side + 1.86}] [expr {$joint_side + 0.4}] \
+        w $joint_side l $joint_side
+    set trim_side 4.5
+    make_device trim_cap sky130_fd_pr__cap_mim_m3_1 [expr {$trim_side + 1.86}] [expr {$trim_side + 0.4}] \
+        w $trim_side l $trim_side
 
     # Divider snakes of 30 strips, with a single strip of the same height as a dummy
     # Magic counts each of the 29 bends in a snake's length, so strips of 74.33 um
@@ -534,6 +540,18 @@ if {[catch {
     vwire m4 $array_x $g3_track $g3_low 0.5
     via $array_x $g3_track m3 m4
     hwire m3 $g3_track $g3_bar [expr {$array_x + 0.25}] 0.5
+
+    # Place the trim capacitor right of the array, below the we bar
+    # Any metal 3 edge that faces a capacitor must stand 1.34 um off it (capm.11),
+    # so the bottom plate reaches the vret bar through a short stub.
+    set trim_left [expr {$vret_bar + 0.25 + 1.4}]
+    set trim_x [expr {$trim_left - $capm_dx + $trim_side / 2.0}]
+    set trim_y [expr {$vret_y + $trim_side / 2.0 + 0.2}]
+    place trim_cap xtrim $trim_x $trim_y
+    hwire m3 $trim_y $vret_bar [expr {$trim_left + 0.5}] 1.0
+    set trim_plate [expr {$trim_left + 0.2}]
+    hwire m4 $g3_low [expr {$array_right - 0.5}] [expr {$trim_plate + 1.0}] 0.45
+    vwire m4 [expr {$trim_plate + 0.5}] [expr {$g3_low - 0.225}] $trim_y 1.0
     puts "stack_sink: capacitor array drawn"
 
     # Divider: three snakes in a row, xrwe's two either side of xrret, with
@@ -598,6 +616,22 @@ if {[catch {
     hwire m4 $we_line [expr {$we_bar - 0.25}] [expr {[stripe_x 90] + 0.25}] 1.0
     vwire m4 $we_right [expr {$gap_first + $unit_pitch_y + $we_offset}] $we_line 0.5
     pin we m2 [expr {$we_bar - 0.4}] [expr {$pmos_y - 0.5}] [expr {$we_bar + 0.4}] [expr {$pmos_y + 0.5}]
+
+    # Place the joint capacitor right of the array, under the WE line
+    # The cell's own metal 4 strip takes its bottom plate up to the WE line,
+    # and the top plate crosses that line in metal 3 to the jump.
+    set joint_x [expr {$we_right + 1.05 + $joint_side / 2.0 + 0.93}]
+    set joint_y [expr {$we_line - 2.75 - $joint_side / 2.0}]
+    place joint_cap xjwe $joint_x $joint_y
+    vwire m4 [expr {$joint_x + $joint_side / 2.0 + 0.67}] $joint_y $we_line 0.48
+    set joint_tap [expr {$joint_x + $capm_dx - $joint_side / 2.0 + 0.45}]
+    set joint_via [expr {$we_line - 1.1}]
+    vwire m4 $joint_tap $joint_y $joint_via 0.5
+    via $joint_tap $joint_via m3 m4
+    vwire m3 $joint_tap $joint_via $jump_line 0.5
+    via $joint_tap $jump_line m2 m3
+    hwire m2 $jump_line [stripe_x 61] [expr {$joint_tap + 0.19}] 0.5
+    puts "stack_sink: joint capacitor drawn"
 
     # Outer guard ring, joined to the divider's ring and to mn1's taps
     set outer_x0 0.6

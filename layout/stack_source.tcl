@@ -174,6 +174,10 @@ if {[catch {
     set snake [generate sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 134.76 nx $snake_strips snake 1 guard 0]
     set capacitor_side 9
     set capacitor [generate sky130_fd_pr__cap_mim_m3_1 w $capacitor_side l $capacitor_side nx 1 ny 1]
+    foreach {net side} {wej1 11.5 wej2 7.7} {
+        set joint_capacitors($net) [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side nx 1 ny 1]
+    }
+    set trim [generate sky130_fd_pr__cap_mim_m3_1 w 5.2 l 5.2 nx 1 ny 1]
 
     # Place the PMOS row, wells 3 um apart
     # Wells sit at different potentials up to the full supply, so every gap
@@ -219,22 +223,23 @@ if {[catch {
     # In the order we, ret, we, ret, we both resistors have their centroid on
     # the middle snake, and the strips keep one pitch across the row.
     set snakes {
-        rwe_a we we_ab
+        rwe_a we wej1
         rret_a g3 ret_ab
-        rwe_b we_ab we_bc
+        rwe_b wej1 wej2
         rret_b ret_ab vret
-        rwe_c we_bc g3
+        rwe_c wej2 g3
     }
     lassign [dict get $snake box] rx0 ry0 rx1 ry1
     lassign [dict get $snake ends] ex0 ey0 ex1 ey1
     set strip_pitch [expr {($ex1 - $ex0 - 0.35) / ($snake_strips - 1)}]
     set snake_pitch [expr {$snake_strips * $strip_pitch}]
     set joint_y [dict create g3 [expr {$channel_top + 1.0}] ret_ab [expr {$channel_top + 1.7}] \
-        we_ab [expr {$channel_top + 2.4}] we_bc [expr {$channel_top + 2.4}]]
+        wej1 [expr {$channel_top + 2.4}] wej2 [expr {$channel_top + 2.4}]]
     set end_y [expr {$channel_top + 3.3}]
     set resistor_x [expr {-$rx0}]
     set resistor_y [expr {$end_y + 0.35 - $ey0}]
     set joint_ends [dict create]
+    set terminal_ends [dict create]
     set index 0
     foreach {instance first second} $snakes {
         set x [expr {$resistor_x + $index * $snake_pitch}]
@@ -249,6 +254,7 @@ if {[catch {
             } else {
                 via $end_x $end_y m1 m3
                 drop $net $end_x $end_y
+                dict set terminal_ends $net $end_x
             }
         }
         incr index
@@ -269,6 +275,32 @@ if {[catch {
     via $g3_x [dict get $joint_y g3] m2 m3
     drop g3 $g3_x [dict get $joint_y g3]
     puts "stack_source: [expr {[llength $snakes] / 3}] resistor snakes placed"
+
+    # Place the joint capacitors of xrwe over the snakes
+    # They sit 2 um above the snake ends to keep their WE plates clear of the
+    # vret drop.
+    set joint_bottom [expr {$end_y + 2.0}]
+    set strap_y [expr {$joint_bottom + 1.0}]
+    set strap_right 0.0
+    foreach {instance net} {jwe1 wej1 jwe2 wej2} {
+        set device $joint_capacitors($net)
+        lassign [dict get $device box] bx0 by0 bx1 by1
+        lassign [dict get $device plate] px0 py0 px1 py1
+        set xs [dict get $joint_ends $net]
+        set joint_x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set x [expr {$joint_x - ($px0 + $px1) / 2.0}]
+        set y [expr {$joint_bottom - $by0}]
+        place $device $instance $x $y
+        via $joint_x [dict get $joint_y $net] m2 m4
+        wire m4 0.6 $joint_x [dict get $joint_y $net] $joint_x $y
+        set strap_right [expr {max($strap_right, $x)}]
+    }
+
+    # Strap the bottom plates to xrwe's WE end
+    set we_end_x [dict get $terminal_ends we]
+    wire m3 0.4 $we_end_x $end_y $we_end_x $strap_y
+    wire m3 0.6 $we_end_x $strap_y $strap_right $strap_y
+    puts "stack_source: 2 joint capacitors placed"
 
     # Place the divider capacitors in one column of equal units
     # Alternate units from the bottom make a common-centroid pair: six of
@@ -305,16 +337,26 @@ if {[catch {
     set last_y [expr {$capacitor_y0 + ([llength $pattern] - 1) * $capacitor_pitch}]
     set join_y [expr {$first_y + $cy0 - 2.0}]
 
+    # Cap the column with xtrim, top plate centred on the g3 line
+    lassign [dict get $trim box] tx0 ty0 tx1 ty1
+    lassign [dict get $trim plate] px0 py0 px1 py1
+    set trim_x [expr {$g3_top_x - ($px0 + $px1) / 2.0}]
+    set trim_y [expr {$capacitor_top + 1.6 - $ty0}]
+    place $trim trim $trim_x $trim_y
+    via $g3_top_x $trim_y m4 m5
+    rect m3 [expr {$trim_x + $tx1 - 0.1}] [expr {$trim_y - 0.5}] $vret_bus_x [expr {$trim_y + 0.5}]
+    set capacitor_top [expr {$trim_y + $ty1}]
+
     # Run the top-plate lines in m5 and join g3's to its bottom-plate bus
     wire m5 1.6 $we_x $join_y $we_x $last_y
-    wire m5 1.6 $g3_top_x $join_y $g3_top_x $last_y
+    wire m5 1.6 $g3_top_x $join_y $g3_top_x $trim_y
     wire m5 1.6 $g3_top_x $join_y $g3_bus_x $join_y
     via $g3_bus_x $join_y m4 m5
     via $we_x $join_y m4 m5
     wire m4 0.6 $g3_bus_x [dict get $track_y g3] $g3_bus_x $last_y
     wire m4 0.6 $we_x [dict get $track_y we] $we_x $join_y
-    wire m3 0.6 $vret_bus_x [dict get $track_y vret] $vret_bus_x $last_y
-    puts "stack_source: [llength $pattern] capacitor units placed"
+    wire m3 0.6 $vret_bus_x [dict get $track_y vret] $vret_bus_x $trim_y
+    puts "stack_source: [llength $pattern] capacitor units and xtrim placed"
 
     # Run every terminal to its track
     set right_end [dict create]

@@ -47,12 +47,22 @@ xkeepwell7 kw6 kw6 vr1 vr1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 a
 
 * divide WE onto the WE-end gate
 * Open, g3 = vret + (WE - vret) / 3, which spans vr1 to vr2 as WE spans the supply.
-* Every divider resistor is drawn from equal snakes of 2233 um, two in series for 4470 um.
-xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ 33 MOhm
-xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2230 $ 16 MOhm
-* The coupling and hold capacitors are 14 and 21 equal units of 4.9 x 4.9 um, in common
+* Every divider resistor is drawn from equal snakes of 2233 um, 16 MOhm each.
+xrwe1 we wej vss sky130_fd_pr__res_xhigh_po_0p35 l=2233
+xrwe2 wej g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=2233
+xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2230
+* The snakes' own 0.31 pF holds the joint of xrwe for microseconds, while an open WE
+* slews the supply in 40 ns. xjwe carries the joint about 0.4 of a WE edge, so that
+* neither snake spans more than 5.5 V. A larger share holds g3 up for longer after
+* an edge, and with it ms3's p-well.
+xjwe wej we sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.21 pF
+* The coupling and hold capacitors are 13 and 22 equal units of 4.9 x 4.9 um, in common
 * centroid. Fast edges see a WE share of about 0.4, above the resistors' third, so that
 * the gate pulls ms3's source up with a fast WE rise before its drain runs 5.5 V ahead.
+* A share any higher forward-biases ms3's p-well on the fast edges of an open WE.
+* xtrim adds about a quarter of a unit, which brings the slow corner's ratios inside their
+* limits now that the joint pulls g3 towards WE after an edge.
+xtrim we g3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xcouple1 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple2 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple3 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
@@ -66,7 +76,6 @@ xcouple10 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple11 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple12 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xcouple13 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-xcouple14 we g3 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold1 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold2 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold3 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
@@ -88,14 +97,18 @@ xhold18 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold19 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold20 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 xhold21 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xhold22 g3 hp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * return the opening charge
-* Opening drops g3 by 2.4 V and pulls 1.4 pC out of WE through xcouple. The rising
+* Opening drops g3 by 2.4 V and pulls 1.3 pC out of WE through xcouple. The rising
 * gsb edge puts it back through a series pair whose midpoint a divider of the same
 * ratio holds halfway between WE and gsb, so that neither capacitor carries more
 * than half of WE - gsb (4.47 V at 13.4 V).
 xcompwe we cm sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.36 pF in series with its twin
 xcompgs cm gsb sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xrcmwe we cm vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ 33 MOhm, 0.1 uA into WE during calibration
-xrcmgs cm gsb vss sky130_fd_pr__res_xhigh_po_0p35 l=4470
+xrcmwe1 we cmj vss sky130_fd_pr__res_xhigh_po_0p35 l=2233 $ 33 MOhm in all, 0.1 uA into WE during calibration
+xrcmwe2 cmj cm vss sky130_fd_pr__res_xhigh_po_0p35 l=2233
+xrcmgs cm gsb vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ two snakes, which span at most half of WE - gsb
+* xjcm carries the joint of xrcmwe about 0.6 of a WE edge, as xjwe does for xrwe.
+xjcm cmj we sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF
 .ends stack_short

@@ -26,8 +26,13 @@ xclamphi g3 vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 
 * divide WE onto the WE-end gate
 * g3 = vret + (WE - vret) / 3 meets vr2 as WE meets vh, so that mn3, a source
 * follower with WE near vh, holds its p-well just below the deep n-well.
-xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4470 $ two snakes of 2235 um, 33 MOhm
-xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2235 $ one snake
+xrwe1 we wej vss sky130_fd_pr__res_xhigh_po_0p35 l=2235 $ one snake, 16 MOhm
+xrwe2 wej g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=2235
+xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2235
+* The snakes' own 0.31 pF holds the joint of xrwe for microseconds, while an open
+* WE slews the supply in 40 ns. xjwe carries the joint about 0.45 of a WE edge, so
+* that neither snake spans more than 5.5 V.
+xjwe wej we sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 * The coupling and hold capacitors are 4 and 9 equal units of 10 x 10 um, in common
 * centroid. Their WE share of 0.31 lies below the resistors' third, and mn3's gate
 * coupling to WE brings the fast ratio a few percent above the DC ratio. Any more
@@ -45,4 +50,7 @@ xhold6 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xhold7 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xhold8 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xhold9 g3 vret sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The joint now pulls g3 towards WE after an edge, and xtrim takes back the 1.5 % that
+* this adds to the fast ratio.
+xtrim g3 vret sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 .ends stack_sink

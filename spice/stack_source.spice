@@ -17,8 +17,18 @@ xclamphi g3 vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 
 * divide WE onto the WE-end gate
 * g3 = vret + 0.4 (WE - vret) at DC and for fast edges alike, so no WE edge takes g3
 * far outside vr1 to vr2.
-xrwe we g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4050 $ three snakes of 1350 um, 29 MOhm
+xrwe1 we wej1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1350 $ three snakes, 29 MOhm
+xrwe2 wej1 wej2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1350
+xrwe3 wej2 g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1350
 xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2700 $ two snakes, 20 MOhm, 12 MOhm seen from g3
 xcouple we g3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=5 $ WE share of the divider, five units
 xhold g3 vret sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=6 $ rail share, six units, with the gate, clamp and resistor loads
+* The snakes' own 0.19 pF holds each joint of xrwe for microseconds, while an open
+* WE slews the supply in 40 ns. xjwe1 and xjwe2 carry the joints about 0.6 and 0.4
+* of a WE edge, so that no snake spans more than 5.5 V.
+xjwe1 wej1 we sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ 0.27 pF
+xjwe2 wej2 we sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ 0.12 pF
+* The joints now pull g3 towards WE after an edge, and xtrim takes back the 3 % that
+* this adds to the fast ratio.
+xtrim g3 vret sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 .ends stack_source
