@@ -243,13 +243,13 @@ with the former block runner in the first cut of the block).
      - serious
      - Two equal capacitors in series from WE to gsb, whose midpoint a
        divider of the same ratio holds at (WE + gsb) / 2, so neither carries
-       more than 4.47 V at 13.4 V. The probes judge every kit device: MIM
+       more than 4.47 V at 13.4 V. The probes judge every kit device of the
+       simulated netlist, the drawn blocks from their extracted layouts: MIM
        plates and resistor ends into peak_v, both well junctions reported, and
-       an unknown kit device stops the script. In the CI run of commit 9d70611
-       no MIM capacitor or resistor sets peak_v at any corner; the largest
-       is 5.3281 V (slow, 13.4 V) on the short's xms3, over 693 5 V and 30
-       1.8 V transistors, 62 MIM capacitors, 9 resistors, 16 p-well and 34
-       n-well junctions.
+       an unknown kit device stops the script. In the CI run of commit f2649b5
+       the largest peak_v is 5.3689 V (slow, 13.4 V) on the gsb-end snake of
+       the short's xrcmgs, over 934 5 V and 30 1.8 V transistors, 81 MIM
+       capacitors, 18 resistors, 16 p-well and 34 n-well junctions.
      - rows peak_stress, peak_stress_cold, open_electrode_stress, rail_tolerance;
        test_stress_probes
    * - D2
@@ -259,7 +259,7 @@ with the former block runner in the first cut of the block).
      - minor
      - The stress and open-electrode benches integrate with gear. A new row judges
        the 1.8 V devices' peak above the corner's vdd, at most 50 mV.
-       In the CI run of commit 9d70611 the 1.8 V devices rise at most
+       In the CI run of commit f2649b5 the 1.8 V devices rise at most
        18.2 mV above the corner's vdd in the stress bench (slow), and
        13.6 mV at 0 C (typ). The stress and open-electrode benches keep the trtol
        of 1 that XSPICE sets, because at 7 the 1.8 V peak read 0.16 V high
@@ -273,12 +273,13 @@ with the former block runner in the first cut of the block).
      - minor
      - The sink's divider is a third, so g3 meets vr2 as WE meets vh and the
        follower mn3 holds n2 below its deep n-well. In the CI run of commit
-       9d70611 the sink's junctions set well_forward_v in no stress or
-       open-electrode run; the largest p-well forward bias is the short's pw3
-       (0.120 V at typ, 0.175 V at fast, left open in signoff/pending) or
-       the source level shifter's pw2b (0.082 to 0.094 V), and the sink's
-       divider meets its fast-edge rows at 101.9 to 108.8 % of its DC
-       ratio.
+       f2649b5 the sink's mn3 well sets well_forward_v only in the stress
+       bench at fast and 0 C, at 0.095 V. Elsewhere the largest p-well
+       forward bias is the short's pw3 (0.090 V at typ, 0.171 V at fast, left
+       open in signoff/pending), the source level shifter's pw2b (0.082 to
+       0.087 V) or, with the electrode open, the short level shifter's pwb
+       (at most 0.039 V). The sink's divider meets its fast-edge rows at
+       101.7 to 109.1 % of its DC ratio.
      - rows well_forward, well_forward_cold, open_electrode_wells; stack_sink
        rows fall_ratio and rise_ratio
    * - D4
@@ -289,10 +290,10 @@ with the former block runner in the first cut of the block).
      - The datasheet requires 0.1 V. The short's hold-plate pull-down is
        8 times wider, so the plate stays near vr1 on a fast WE fall. The
        open-electrode bench runs with vr1 0.1 V low and vr2 and vret 0.1 V high, at
-       0 C on every corner. In the CI run of commit 9d70611 it gives
-       5.4129 V (typ), 5.4081 V (slow) and 5.4260 V (fast), on the source's
-       xclamplo at typ and fast and the source level shifter's xdna at
-       slow.
+       0 C on every corner. In the CI run of commit f2649b5 it gives
+       5.3766 V (typ), 5.4073 V (slow) and 5.3957 V (fast), on the source
+       level shifter's xdna at typ and slow and a finger of the source's
+       xclamplo at fast.
      - row rail_tolerance
    * - D5
      - With the tissue open an anodic phase drove WE towards vh, mn3's p-well
@@ -301,10 +302,10 @@ with the former block runner in the first cut of the block).
      - Mended with D3, and by the fast-edge coupling of the sink's and the
        short's dividers, which keeps each WE-end device's source close
        behind WE. A new bench runs a lone anodic and a lone cathodic phase
-       into 1 GOhm after calibration. In the CI run of commit 9d70611 every
-       open-electrode run finishes, peak_v is 5.2307 V (typ), 5.3251 V (slow)
-       and 5.1795 V (fast), and the largest p-well forward bias is 0.030 V
-       (typ), 0.014 V (slow) and 0.133 V (fast, the short's pw3, left open
+       into 1 GOhm after calibration. In the CI run of commit f2649b5 every
+       open-electrode run finishes, peak_v is 5.2060 V (typ), 5.3273 V (slow)
+       and 5.1586 V (fast), and the largest p-well forward bias is 0.039 V
+       (typ), 0.010 V (slow) and 0.101 V (fast, the short's pw3, left open
        in signoff/pending).
      - rows open_electrode_stress, open_electrode_wells, and rail_tolerance at 0 C
    * - D6

@@ -23,12 +23,12 @@ source, the curves and the area.
 
 ## Results
 
-In the CI run of commit 13a9e84 (2026-12-22, 27 minutes on 8 cores),
+In the CI run of commit f2649b5 (2026-12-22, 17 minutes on 8 cores),
 `signoff run` ended SIGNOFF PASS for the DAC array, the sink mirror and the
 three output stacks, and SIGNOFF OPEN for the channel: every row of the
 specification is met, and two of the project's own rows stand open in
 signoff/pending with their reasons (the short's p-well junction goes up to
-0.175 V forward, against 0.1 V, after a fast WE rise into an open electrode). The
+0.171 V forward, against 0.1 V, after a fast WE rise into an open electrode). The
 table gives the worst figure over the three corners, or over 20 mismatch
 samples at typ where it says so. The channel's figures come from the
 schematic with the DAC array, the sink mirror and the three output stacks
@@ -39,14 +39,14 @@ corner.
 
 | Row | Worst | Limit |
 |---|---|---|
-| charge mismatch after calibration | 0.040 %, and 0.21 % over 20 samples | 1 % |
-| residual electrode voltage | 0.90 mV | 15 mV |
+| charge mismatch after calibration | 0.039 %, and 0.22 % over 20 samples | 1 % |
+| residual electrode voltage | 0.89 mV | 15 mV |
 | calibration time | 30.9 us | 50 us |
-| compliance, 5 kOhm against 1 kOhm | 0.061 % | 3 % |
-| peak stress at 13.4 V, and at 13.4 V and 0 C | 5.33 V, 5.30 V | 5.5 V |
-| peak stress, open electrode, and with the rails 0.1 V off at 0 C | 5.33 V, 5.43 V | 5.5 V |
+| compliance, 5 kOhm against 1 kOhm | 0.058 % | 3 % |
+| peak stress at 13.4 V, and at 13.4 V and 0 C | 5.37 V, 5.34 V | 5.5 V |
+| peak stress, open electrode, and with the rails 0.1 V off at 0 C | 5.33 V, 5.41 V | 5.5 V |
 | 1.8 V devices above the logic supply | 18.2 mV | 50 mV |
-| p-well forward bias, and with the electrode open (open items) | 0.175 V, 0.133 V | 0.1 V |
+| p-well forward bias, and with the electrode open (open items) | 0.171 V, 0.101 V | 0.1 V |
 | output INL, 20 samples | 0.19 LSB | 0.5 LSB |
 | supply current beyond the load, typ | 253.5 uA | 300 uA |
 | full-scale current | 494.7 to 495.1 uA | 471.2 to 520.8 uA |
@@ -54,7 +54,7 @@ corner.
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |
 | setup and hold slack at slow and fast, 5 % derate | 296.66 ns, 0.130 ns | at least 0 |
 | routing violations | 0 | 0 |
-| output stacks' WE-end gate on a 10 ns edge, in % of the DC ratio (source, sink, short) | 101.7 to 103.1, 101.9 to 108.8, 113.8 to 115.9 | 95 to 105, 98 to 110, 109 to 121 |
+| output stacks' WE-end gate on a 10 ns edge, in % of the DC ratio (source, sink, short) | 102.2 to 102.7, 101.7 to 109.1, 109.8 to 112.9 | 95 to 105, 98 to 110, 109 to 121 |
 
 ## Running it
 
