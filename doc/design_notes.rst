@@ -786,42 +786,73 @@ Short's p-well forward after a fast WE rise, open
 Drawn divider snakes over 5.5 V at every calibration start
    Seen: the stress probes were written from the schematics, where each
    divider leg of an output stack is one resistor, so inside the extracted
-   stacks they never read the joint between two drawn snakes. Walking the
-   extracted netlists instead, the WE-end snake of the short's charge-return
-   leg (xrcmwe) took 9.42 V in the stress bench at fast and 10.29 V at slow,
-   and 7.34 V with the electrode open at fast (folder runs of the channel
-   decks of commit e496a4d with the new probes). Cause: each leg is drawn as two or
-   three snakes in series, and the snakes' own capacitance holds each joint
-   (0.31 pF for a 2233 um snake, 0.19 pF for 1350 um) for microseconds, while
-   WE slews the supply in about 40 ns at a calibration start or into an open
-   electrode. The WE-end snake so carries nearly the whole edge. Fix: a MIM
-   capacitor from WE to each lagging joint carries it along a share of every
-   WE edge (short xjwe 10 x 10 um and xjcm 15 x 15 um, sink xjwe 11 x 11 um,
-   source xjwe1 11.5 x 11.5 um and xjwe2 7.7 x 7.7 um).
-   The joints then pull g3 towards WE after an edge, which raises the fast
-   ratios and holds the short's g3 up for longer. With shares near 0.5 and
-   the coupling as it was, the short's p-well went 0.210 V forward at fast,
-   0.180 V at fast and 0 C and 0.198 V with the electrode open, and the sink's
-   and the source's fall_ratio at fast read 110.46 % and 105.3 % (folder runs
-   on extracted netlists edited by hand). Trim capacitors from g3 to vret
-   (sink 4.5 x 4.5 um, source 5.2 x 5.2 um) take those ratios back. The
-   short has 13 coupling and 22 hold units and a trim of 2.5 x 2.5 um from
-   WE to g3, which its slow rise_ratio needs (108.75 % without it). The
-   short's p-well then went 0.191 V forward at fast, 0.138 V at typ and
-   0.105 V at fast and 0 C with xjwe at 12.5 um (a share of 0.5), 0.180,
-   0.110 and 0.074 V at 11 um, and 0.172, 0.092 and 0.054 V at 10 um (share
-   0.4), which is built (folder runs of the stress decks, drawn layout with
-   the extracted xjwe edited). With the drawn 10 um the stress bench gives
-   peak_v 5.339, 5.369 and 5.287 V at typ, slow and fast, on the gsb-end snake
-   of the short's xrcmgs, the open-electrode bench 5.206, 5.327 and 5.159 V,
-   and rail_tolerance 5.377, 5.407 and 5.396 V. The short's p-well goes
-   0.171 V forward at fast (0.175 V before), 0.090 V at typ (0.120 V) and
-   0.101 V with the electrode open at fast (0.133 V), and the largest forward
-   bias at fast and 0 C is the sink's mn3 well at 0.095 V (signoff sim of
-   the channel benches at typ, slow and fast, 2026-12-22, on the design that
-   this entry describes). In the folder runs at 10 um no WE-end snake of the
-   three stacks passed 5.0 V. A scratch run with the short's keepwell string ten times wider (4.2 um)
-   put its p-well at 0.0995 V at fast, which is not built.
+   stacks they never read the joint between two drawn snakes. With the probes
+   walking the extracted netlists, the WE-end snake of the short's
+   charge-return leg (xrcmwe) took 9.42 V in the stress bench at fast and
+   10.29 V at slow, and 7.34 V with the electrode open at fast (folder runs of
+   the channel decks of commit e496a4d with the new probes, schematic with
+   the drawn blocks extracted). Cause: each leg is drawn as two or three
+   snakes in series, and the snakes' own capacitance (0.31 pF for a 2233 um
+   snake, 0.19 pF for 1350 um, from the kit's resistor model) holds each joint
+   for microseconds, while WE slews the supply in about 40 ns at a
+   calibration start or into an open electrode. The WE-end snake so carries
+   nearly the whole edge. Fix: the probes read the extracted netlist of every
+   drawn block, and a MIM capacitor from WE to each lagging joint carries it
+   along a share of every WE edge (short xjwe 10 x 10 um and xjcm 15 x 15 um,
+   sink xjwe 11 x 11 um, source xjwe1 11.5 x 11.5 um and xjwe2 7.7 x 7.7 um).
+   In the CI run of commit f2649b5 (schematic with the drawn blocks
+   extracted) the stress bench gives peak_v 5.339, 5.369 and 5.287 V at typ,
+   slow and fast, on the gsb-end snake of the short's xrcmgs, the
+   open-electrode bench 5.206, 5.327 and 5.159 V, and rail_tolerance 5.377,
+   5.407 and 5.396 V. In the folder runs of the stress deck with the short's
+   xjwe at 10 um (below) no WE-end snake of the three stacks passed 5.0 V.
+
+Joint capacitors that raised the fast ratios
+   Seen: with joint shares near 0.5 and the divider capacitors as they were,
+   the sink's and the source's fall_ratio at fast read 110.46 % and 105.3 %,
+   against 110 % and 105 % (folder runs of the ratio benches on extracted
+   netlists edited by hand). Cause: after an edge each joint pulls g3 towards
+   WE through the snake below it. Fix: trim capacitors from g3 to vret (sink
+   4.5 x 4.5 um, source 5.2 x 5.2 um). The short's unit array went from 14
+   and 21 to 13 and 22 units (next entry), which left its rise_ratio at slow
+   at 108.75 %, against 109 % (folder run, extracted netlist with the trim
+   removed), so a trim of 2.5 x 2.5 um from WE to g3 puts it back. The stack
+   configurations now give 102.25 to 102.7 % (source), 101.65 to 109.1 %
+   (sink) and 109.75 to 112.87 % (short) (CI run of commit f2649b5,
+   extracted layouts).
+
+Short's p-well further forward with the joint capacitors
+   Seen: the same joint pull holds the short's g3 up for longer after an
+   anodic edge into an open electrode, and with it n2 and pw3. With shares
+   near 0.5 and 14 and 21 units, pw3 went 0.210 V forward at fast, 0.180 V
+   at fast and 0 C and 0.198 V with the electrode open (folder runs,
+   extracted netlists edited by hand), where the largest forward bias was
+   0.175, 0.094 and 0.133 V in the CI run of commit 13a9e84. With 13 and 22 units, the 2.5 um trim and
+   xjwe at 12.5 um (share 0.5) drawn, it went 0.191 V at fast, 0.138 V at
+   typ and 0.105 V at fast and 0 C, which missed well_forward_cold (signoff
+   sim of the stress bench, schematic with the drawn blocks extracted).
+   Cause: the larger the joint's share, the more current its lower snake
+   feeds g3 after the edge. Fix: xjwe is 10 x 10 um (share 0.4), which still
+   keeps the WE-end snakes below 5.0 V. At 11 um pw3 went 0.180,
+   0.110 and 0.074 V, at 10 um 0.172, 0.092 and 0.054 V (folder runs of the
+   stress deck, drawn layout with the extracted xjwe edited). In the CI run
+   of commit f2649b5 (schematic with the drawn blocks extracted) pw3 goes
+   0.171 V forward at fast, 0.090 V at typ, now within well_forward, and
+   0.101 V with the electrode open at fast, and the largest forward bias at
+   fast and 0 C is the sink's mn3 well at 0.095 V. A folder run of the stress
+   deck at fast with the short's keepwell string ten times wider (4.2 um),
+   on the 12.5 um xjwe, put pw3 at 0.0995 V. That string is not built.
+
+Layout errors while drawing the joint capacitors
+   Seen: the short stack's script gave 1260 DRC errors once the joint
+   capacitors were placed, and the sink's gave 16 errors of capm.11
+   (Magic's full rules). Cause: in the short, the new placement loop reused
+   the variables that held the snake's outline, which the script read again
+   afterwards. In the sink, a capacitor plate was laid over the vret bar,
+   and every metal 3 edge that faces a capacitor must stand 1.34 um off it.
+   Fix: the short's capacitor rows are placed by one procedure with its own
+   variables, and the sink's trim capacitor sits 1.4 um off the bar with a
+   metal 3 stub to it. Both scripts now report 0 DRC errors.
 
 Bias, mirrors and level shifters
 --------------------------------

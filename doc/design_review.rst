@@ -14,7 +14,8 @@ as the review gave it (blocker, major, minor, or serious). The
 figures in a failing case of R1 to S5 are the review's, worked out from the
 plan and not simulated, and those of C1 to C7 were simulated on the first
 cut's schematic. The other figures are from the schematic unless they say
-extracted. A channel bench is run by ``signoff sim signoff/stimulator.toml
+extracted, and those of the CI run of commit f2649b5 come from the schematic
+with the DAC array, the sink mirror and the three output stacks extracted. A channel bench is run by ``signoff sim signoff/stimulator.toml
 BENCH --corner ...`` and a block testbench by ``signoff sim
 benches/blocks.toml NAME_tb --corner ...`` (figures marked first cut were made
 with the former block runner in the first cut of the block).
@@ -316,7 +317,7 @@ with the former block runner in the first cut of the block).
        and fails on any Magic feedback.
      - make layout (run by CI before the sign-off), sink_mirror LVS and DRC
    * - D7
-     - The drawn divider legs' WE-end snakes reached 10.3 V on fast WE edges,
+     - The drawn divider legs' WE-end snakes passed 5.5 V on fast WE edges,
        unseen by probes written from the schematics.
      - serious
      - Probes read the extracted netlists, and a MIM capacitor from WE

@@ -141,6 +141,37 @@ proc terminal {channel net x y layer} {
     dict lappend channels $channel [list $net $x $y $layer]
 }
 
+# Place a row of MIM capacitors from x, with the capm edges that face the
+# channel (below or above the row) at y, and record both plates' terminals
+# in the channel; return the row's right end
+proc capacitor_row {x y channel side capacitors} {
+    global cells
+    foreach {key name topnet bottomnet} $capacitors {
+        set capacitor [dict get $cells cap/$key]
+        lassign [dict get $capacitor box] cx0 cy0 cx1 cy1
+        lassign [dict get $capacitor capm] kx0 ky0 kx1 ky1
+        lassign [dict get $capacitor plate] tx0 ty0 tx1 ty1
+        lassign [dict get $capacitor strip] sx0 sy0 sx1 sy1
+        set ox [expr {$x - $cx0}]
+        if {$side eq "below"} {
+            set oy [expr {$y - $ky0}]
+            set top_end [expr {$oy + $ty0 + 0.3}]
+            set bottom_end [expr {$oy + $sy0 + 0.3}]
+        } elseif {$side ne "above"} {
+            error "capacitor_row: side $side is neither below nor above"
+        } else {
+            set oy [expr {$y - $ky1}]
+            set top_end [expr {$oy + $ty1 - 0.3}]
+            set bottom_end [expr {$oy + $sy1 - 0.3}]
+        }
+        place cap/$key $name $ox $oy
+        terminal $channel $topnet [expr {$ox + ($tx0 + $tx1) / 2.0}] $top_end m4
+        terminal $channel $bottomnet [expr {$ox + ($sx0 + $sx1) / 2.0}] $bottom_end m4
+        set x [expr {$x + $cx1 - $cx0 + 1.6}]
+    }
+    return $x
+}
+
 # Draw a channel: one m2 track a net, stubs from the terminals down (or up)
 # to their tracks, and bused tracks run left to their bus
 proc route {channel first step} {
@@ -590,26 +621,12 @@ if {[catch {
     puts "stack_short: 13 coupling and 22 hold units placed in common centroid"
 
     # Gate capacitors of ms2 and the charge return pair, beside the array
-    set x [expr {$we_bar + 3.0}]
-    foreach {key name topnet bottomnet} {
+    set caps_right [capacitor_row [expr {$we_bar + 3.0}] $cap_bottom caps below {
         kick xg2kick g2 gsb
         hold xg2hold g2 vr1
         comp xcompwe we cm
         comp xcompgs cm gsb
-    } {
-        set capacitor [dict get $cells cap/$key]
-        lassign [dict get $capacitor box] cx0 cy0 cx1 cy1
-        lassign [dict get $capacitor capm] kx0 ky0 kx1 ky1
-        lassign [dict get $capacitor plate] tx0 ty0 tx1 ty1
-        lassign [dict get $capacitor strip] sx0 sy0 sx1 sy1
-        set ox [expr {$x - $cx0}]
-        set oy [expr {$cap_bottom - $ky0}]
-        place cap/$key $name $ox $oy
-        terminal caps $topnet [expr {$ox + ($tx0 + $tx1) / 2.0}] [expr {$oy + $ty0 + 0.3}] m4
-        terminal caps $bottomnet [expr {$ox + ($sx0 + $sx1) / 2.0}] [expr {$oy + $sy0 + 0.3}] m4
-        set x [expr {$x + $cx1 - $cx0 + 1.6}]
-    }
-    set caps_right $x
+    }]
     # The top also leaves room for xjcm (15 um) above the gate capacitors.
     set caps_top [expr {max($gap_top + 3.5, $cap_bottom + 19 + 1.6 + 15 + 1.5)}]
     if {[route caps $cap_channel_first 0.7] > $cap_bottom - 3.0} {
@@ -654,24 +671,11 @@ if {[catch {
 
     # Joint and trim capacitors above the gate capacitors, wired up to the
     # resistor channel
-    set x [expr {$we_bar + 3.0}]
-    foreach {key name topnet bottomnet} {
+    set joints_right [capacitor_row [expr {$we_bar + 3.0}] [expr {$caps_top - 1.5}] resistors above {
         joint_cm xjcm cm_we we
         joint_we xjwe we_g3 we
         trim xtrim we g3
-    } {
-        set capacitor [dict get $cells cap/$key]
-        lassign [dict get $capacitor box] cx0 cy0 cx1 cy1
-        lassign [dict get $capacitor capm] kx0 ky0 kx1 ky1
-        lassign [dict get $capacitor plate] tx0 ty0 tx1 ty1
-        lassign [dict get $capacitor strip] sx0 sy0 sx1 sy1
-        set ox [expr {$x - $cx0}]
-        set oy [expr {$caps_top - 1.5 - $ky1}]
-        place cap/$key $name $ox $oy
-        terminal resistors $topnet [expr {$ox + ($tx0 + $tx1) / 2.0}] [expr {$oy + $ty1 - 0.3}] m4
-        terminal resistors $bottomnet [expr {$ox + ($sx0 + $sx1) / 2.0}] [expr {$oy + $sy1 - 0.3}] m4
-        set x [expr {$x + $cx1 - $cx0 + 1.6}]
-    }
+    }]
 
     if {[route resistors $res_channel_first 0.7] > $res_bottom - 1.5} {
         error "the resistor channel holds more than $res_channel_count nets"
@@ -679,7 +683,7 @@ if {[catch {
     puts "stack_short: resistors placed"
 
     # Guard ring of substrate taps to vss around the block
-    set right [expr {max($dnw_x1 + 0.5, $row2_right + 0.6, $caps_right, $res_right) + 2.0}]
+    set right [expr {max($dnw_x1 + 0.5, $row2_right + 0.6, $caps_right, $joints_right, $res_right) + 2.0}]
     set bottom -1.0
     set ring_top [expr {$res_top + 2.0}]
     tap_ring $ring_left $bottom $right $ring_top mvpsd mvpsc

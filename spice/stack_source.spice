@@ -17,7 +17,7 @@ xclamphi g3 vr2 vr2 vr2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 
 * divide WE onto the WE-end gate
 * g3 = vret + 0.4 (WE - vret) at DC and for fast edges alike, so no WE edge takes g3
 * far outside vr1 to vr2.
-xrwe1 we wej1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1350 $ three snakes, 29 MOhm
+xrwe1 we wej1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1350 $ one of three snakes, 29 MOhm in all
 xrwe2 wej1 wej2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1350
 xrwe3 wej2 g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1350
 xrret g3 vret vss sky130_fd_pr__res_xhigh_po_0p35 l=2700 $ two snakes, 20 MOhm, 12 MOhm seen from g3

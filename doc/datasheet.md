@@ -391,7 +391,7 @@ drawn divider leg along with WE's edges, not by any limit in the PDK's models.
 Two benches probe every kit device of the simulated netlist over a run at
 13.4 V, the drawn blocks from their extracted layouts: 934 5 V and 30 1.8 V
 transistors, 81 MIM capacitors, 18 resistors, and 16 p-well and 34
-n-well junctions. The
+n-well junctions in the CI run named under Results. The
 stress bench runs a power-up over 100 us, calibrations with 50 uA driven into
 WE and then drawn from it, a full-scale cycle on the trim that the second
 leaves, cycles with the electrode open, a calibration that starts with WE
